@@ -1,0 +1,26 @@
+* fb_sa: latch sense amplifier with PMOS bitline isolation
+.subckt fb_sa BL BLB SAE Q QB VDD VSS
+
+* isolation
+XISO0 BL  SAE SBL  VDD sg13_lv_pmos w=0.5u l=0.13u
+XISO1 BLB SAE SBLB VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* latch
+* The NMOS pair sets the offset, so it gets the area (4u x 0.4u, 4.5 to 6.6 mV sigma).
+* The PMOS pair stays small because it only restores the high side and loads the bitline.
+XN0 SBL  SBLB TAIL VSS sg13_lv_nmos w=4u l=0.4u
+XN1 SBLB SBL  TAIL VSS sg13_lv_nmos w=4u l=0.4u
+XP0 SBL  SBLB VDD  VDD sg13_lv_pmos w=1u l=0.13u
+XP1 SBLB SBL  VDD  VDD sg13_lv_pmos w=1u l=0.13u
+
+* tail
+XTAIL TAIL SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+
+* outputs
+* Both latch nodes dip to about 0.55 V before they separate, so the inverters are
+* skewed low to keep the losing output under 0.2 V at ff.
+XQN  Q  SBLB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XQP  Q  SBLB VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XQBN QB SBL  VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XQBP QB SBL  VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+.ends fb_sa
