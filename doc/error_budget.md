@@ -1,0 +1,66 @@
+# Read error budget
+
+A read is correct when the bitline split at sense enable is larger than the sense amplifier's
+offset. The split comes from the selected cell's current, less the leakage of the other fifteen
+cells of the column, integrated over the replica-timed interval:
+
+    dV = (I_cell - I_leak15) * t_se / C_BL,    t_se = C_RBL * V_det / (k * I_rep) + t_drv
+
+Here I_rep is one replica cell's current, k the number of active replica cells, V_det the drop
+on RBL at which the detector has switched, and t_drv the delay from the detector to SAE (done
+latch and SAE driver). The table below gives this design's numbers, all from the schematic
+with no mismatch, at each corner of the specification.
+
+## Block figures
+
+| corner | I_cell (uA) | I_rep (uA) | I_leak15 (nA) | C_BL (fF) | C_RBL (fF) | V_det (mV) | t_rbl (ps) | t_drv (ps) | WL to SAE (ps) | split (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1v20_27C | 74.48 | 74.48 | 0.085 | 24.33 | 24.33 | 881 | 119 | 294 | 419 | 1064 |
+| ss_1v08_m40C | 40.63 | 40.63 | 0.0005 | 23.68 | 23.68 | 885 | 211 | 460 | 679 | 991 |
+| ff_1v32_105C | 105.76 | 105.84 | 15.99 | 24.36 | 24.37 | 874 | 78 | 216 | 300 | 1067 |
+| sf_1v08_m40C | 46.00 | 46.00 | 0.001 | 24.41 | 24.41 | 801 | 164 | 365 | 533 | 930 |
+| fs_1v08_105C | 56.15 | 56.16 | 6.04 | 23.56 | 23.56 | 830 | 149 | 380 | 539 | 963 |
+
+The first six columns come from `signoff sim signoff/flare_bank.toml budget --corner CORNER
+--samples 0`. The budget bench holds one cell or one active replica cell on a bitline at VDD
+for the currents, puts fifteen unselected cells with the opposite data on a bitline at VDD for
+the leakage, and sweeps a complete column (16 cells, precharge, write driver, open sense
+amplifier, 6 fF of estimated wire) and the replica bitline from VDD down 200 mV for the
+capacitances (charge over swing). The last five columns come from `signoff sim
+signoff/flare_bank.toml split --corner CORNER --samples 0`: V_det is VDD less RBL when the
+detector output crosses VDD/2, t_rbl runs from RWL to the detector output, and t_drv from the
+detector output to SAE, all at 50% points. The split is the smaller of the two far columns.
+
+C_RBL matches C_BL within 0.05% at every corner, because RBL carries the same sixteen access
+junctions, the same precharge block, a dummy write driver and a dummy sense amplifier.
+
+## Shares against the budget
+
+| share | budget | this design |
+|---|---|---|
+| sense-amplifier offset, abs(mean) + 5 sigma | at most 55 mV | see the offset rows (sigma at most 6.6 mV in the block runs, so about 35 mV) |
+| leakage of 15 cells, 105 C | at most 5% of the nominal split | I_leak15 / I_cell is 0.015% at ff and 0.011% at fs |
+| replica timing spread, 3 sigma | at most 20% of the nominal split | not yet measured apart; the split's mismatch run gives the total |
+| cell current spread, 3 sigma | at most 35% of the nominal split | not yet measured apart; the split's mismatch run gives the total |
+| nominal split at the worst corner | at least 180 mV | 930 mV at sf_1v08_m40C |
+
+## Where the first cut stands
+
+The equation assumes the bitline is still falling linearly at sense enable. In this first cut
+it is not: t_drv is 215 to 460 ps, while a cell discharges its 24 fF bitline at 2 to 4 mV/ps, so
+the falling bitline is within 60 mV of VSS when SAE rises. The linear form predicts 1.26 V at
+tt, which the supply caps. The split is therefore nearly the full supply at every corner, and
+mismatch in the cell and replica currents moves it little. Reads have a large margin over the
+offset, but the read energy and the access time carry the cost of the full swing. Shortening
+the detector-to-SAE path (a lower-threshold detector driving a smaller SAE predriver directly)
+is the way to bring the split down towards the budget's 180 mV, and is left for the polishing
+of the read path.
+
+## Choice of k
+
+We chose k = 4. At tt the replica term C_RBL * V_det / (k * I_rep) is 72 ps with k = 4, against
+a t_drv of 294 ps, so the replica share of t_se is about a quarter. With four active cells the
+replica current averages four cells' mismatch, which halves its sigma against one cell. Fewer
+cells would lengthen t_se and let the bitline swing still further; more cells would shorten
+the replica term only a little, because t_drv dominates, and would cost wordline load and
+layout rows. Once t_drv is shortened, k should be chosen again from this table.

@@ -1,0 +1,56 @@
+# Design failures
+
+Each failure met while building the macro, with its cause and the fix. Block-level failures
+were found on each block's own short bench at tt and the corner named.
+
+## Bitcell write margin short of its target
+The first cell (pull-down 0.44 um, access 0.22 um, pull-up 0.15/0.18 um) gave a write margin
+mean - 4 sigma of 184 mV at sf, -40 C, under the 200 mV design target. The access device was
+too weak against the pull-up. We widened the access device to 0.30 um and the pull-down to
+0.46 um (ratio 1.53), which gives 222 mV while the read SNM mean - 4 sigma stays at 120 mV.
+
+## Sense-amplifier offset sigma 7.8 mV
+The first latch pair (NMOS 2u/0.4u) gave 7.8 mV sigma at tt, nearly all of it from the NMOS pair.
+A wider isolation device and a delayed tail changed nothing. The pair went to 4u/0.4u, giving
+4.6 mV at tt and 6.6 mV at ff.
+
+## Losing sense-amplifier output rose to 0.76 V
+With a weak PMOS pair and unskewed output inverters, both latch nodes dipped to about 0.5 V
+before resolving, and the losing output rose to 0.76 V at tt, enough to set the NOR Q latch the
+wrong way. The PMOS pair went to 1u/0.13u and the output inverters were skewed low (NMOS 0.6u,
+PMOS 0.4u). The losing output now peaks at 0.155 V at ff.
+
+## Replica wordline 15 ps late
+The replica predecoded line in fb_rowdec drove three dummy NAND2 loads with their other input
+tied high, which loads the line more than a real predecoded line. Tying that input to VSS
+brought RWL within 1.6 ps of the wordlines at tt.
+
+## Write driver too slow at sf
+With 1.0/1.0 um stacks the low bitline took 148 ps to reach 10% of VDD at sf, -40 C. The width
+went into the lower data device (2.4 um), whose junction the bitline does not see, and the WEN
+device stayed at 1.0 um. The fall now takes 96 ps.
+
+## Subcircuit parameter named ln
+fb_ctrl's inverter took its channel length as a parameter named `ln`, which ngspice reads as the
+natural logarithm, so every instance failed with a formula error. The parameters are now
+`lengthn` and `lengthp`.
+
+## WLEN could pulse again at the falling clock edge
+In the first netlist the done latch was cleared by CLK low, two gate delays after the clock
+edge, while CYC and the address-settled delay fall later. For that window WLEN saw done low and
+CYC still high, and would have raised a second wordline with precharge already on. This was
+found by reading the netlist before the first run. Done is now cleared by CYC low, and WLEN also
+requires CYC, so it cannot rise after the cycle ends.
+
+## Whole-macro operating point took over two minutes
+With the array preset by `.ic`, the operating point of the whole macro fell back to gmin
+stepping and took about 140 s of CPU before the transient began. Starting guesses (`.nodeset`)
+for the control flops and the Q latches, and a reset on the bench's load flops, brought it to
+about 70 s. The presets stay `.ic` without `uic`.
+
+## Bitlines swing almost fully before sense enable
+Not a functional failure, but far from the error budget. The detector, done latch and SAE
+driver take 215 to 460 ps (t_drv) while a cell discharges its 24 fF bitline at 2 to 4 mV/ps,
+so the bitline is nearly at VSS when SAE rises (split 930 to 1070 mV over the corners). Reads
+are correct and the write pulse is long, but the read energy and access time are higher than
+they need to be. A shorter SAE path is the next step for the read path.
