@@ -10,16 +10,6 @@ which carries exactly a column's load, while the selected cells discharge their 
 RBL has fallen far enough, a done latch ends the wordline pulse and, in a read, fires the sense
 amplifiers. The timing therefore follows the cell current over process, supply and temperature.
 
-```
- make            # main job: checkerboard pattern at tt, prints every word read back
- make test       # tests: pytest, then signoff run on signoff/flare_bank.toml, then signoff/pending
-```
-
-The project needs the sign-off command `signoff` (installed on the design machines and in CI),
-ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with numpy and pytest
-(`.ci/run` installs the last two). Only a last line of SIGNOFF PASS from `signoff run` is signed
-off. Until then every unmet row and every part not built stands in `signoff/pending`, which
-`make test` prints.
 
 ## Block diagram
 
@@ -43,6 +33,28 @@ off. Until then every unmet row and every part not built stands in `signoff/pend
                                         +-------------+
 ```
 
+## Results
+
+All figures come from the schematic (hand-written SPICE with estimated wire loads); nothing is
+drawn or extracted yet. Each names the run that made it: `sim BENCH CORNER` stands for
+`signoff sim signoff/flare_bank.toml BENCH --corner CORNER`, with the rows' own mismatch samples
+where they have them.
+
+RESULTS_TABLE
+
+## Running it
+
+```
+ make            # main job: checkerboard pattern at tt, prints every word read back
+ make test       # tests: pytest, then signoff run on signoff/flare_bank.toml, then signoff/pending
+```
+
+The project needs the sign-off command `signoff` (installed on the design machines and in CI),
+ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with numpy and pytest
+(`.ci/run` installs the last two). Only a last line of SIGNOFF PASS from `signoff run` is signed
+off. Until then every unmet row and every part not built stands in `signoff/pending`, which
+`make test` prints.
+
 ## Ports
 
 | port | direction | meaning |
@@ -54,15 +66,6 @@ off. Until then every unmet row and every part not built stands in `signoff/pend
 | A3..A0 | in | word address |
 | D15..D0 | in | write data (D15..D8 leading edge, D7..D0 trailing edge) |
 | Q15..Q0 | out | the last word read; changes only in a read |
-
-## Results
-
-All figures come from the schematic (hand-written SPICE with estimated wire loads); nothing is
-drawn or extracted yet. Each names the run that made it: `sim BENCH CORNER` stands for
-`signoff sim signoff/flare_bank.toml BENCH --corner CORNER`, with the rows' own mismatch samples
-where they have them.
-
-RESULTS_TABLE
 
 ## Cycle
 
