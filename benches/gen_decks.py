@@ -189,6 +189,12 @@ def access():
     tail += ["let t_access_ns = vecmax(t_access) * 1e9",
              "let t_access_min_ns = vecmin(t_access) * 1e9",
              "print t_access_ns", "print t_access_min_ns"]
+    # SAE must outlast the Q latch: it falls with CLK, long after the slowest Q bit has moved
+    tail += ["let sae_q_margin_ns = 100"]
+    for n in (4, 8):
+        tail += [f"meas tran sae_fall_c{n} when v(xdut.sae)=vhalf fall=1 td={rise(n):.2f}n",
+                 f"let sae_q_margin_ns = min(sae_q_margin_ns, (sae_fall_c{n} - clk_c{n}) * 1e9 - t_access_ns)"]
+    tail += ["print sae_q_margin_ns"]
     text = deck("access: read word 0 then word 15 of opposite data, CLK to the slowest Q bit",
                 cycles, preset, tail, extra_save=["v(xdut.sae)"])
     (HERE / "access.sp").write_text(text)
