@@ -143,6 +143,24 @@ Cpchb PCHB 0 8f
 Csae SAE 0 8f
 Cwen WEN 0 8f
 
+* The load cells on WL0 and the two Q latches get a starting state too: left symmetric, a
+* mismatch sample at ss, -40 C could stop the operating point.
+.ic v(xr0c0.q)=0 v(xr0c0.qb)={vdd}
+.ic v(xr0c1.q)={vdd} v(xr0c1.qb)=0
+.ic v(xr0c2.q)=0 v(xr0c2.qb)={vdd}
+.ic v(xr0c3.q)={vdd} v(xr0c3.qb)=0
+.ic v(xr0c4.q)=0 v(xr0c4.qb)={vdd}
+.ic v(xr0c5.q)={vdd} v(xr0c5.qb)=0
+.ic v(xr0c6.q)=0 v(xr0c6.qb)={vdd}
+.ic v(xr0c7.q)={vdd} v(xr0c7.qb)=0
+.ic v(xr0c8.q)=0 v(xr0c8.qb)={vdd}
+.ic v(xr0c9.q)={vdd} v(xr0c9.qb)=0
+.ic v(xr0c10.q)=0 v(xr0c10.qb)={vdd}
+.ic v(xr0c11.q)={vdd} v(xr0c11.qb)=0
+.ic v(xr0c12.q)=0 v(xr0c12.qb)={vdd}
+.ic v(xr0c13.q)={vdd} v(xr0c13.qb)=0
+.nodeset v(xq14.out)=0 v(xq14.outb)={vdd} v(xq15.out)=0 v(xq15.outb)={vdd}
+
 * worst data: the selected cell against 15 of the opposite value
 .ic v(xr0c15.q)=0 v(xr0c15.qb)={vdd}
 .ic v(xr0c14.q)={vdd} v(xr0c14.qb)=0
@@ -178,7 +196,7 @@ Cwen WEN 0 8f
 .ic v(xr15c14.q)=0 v(xr15c14.qb)={vdd}
 
 .save v(CYC) v(SAE) v(RWL) v(xtim.det) v(BL15) v(BLB15) v(BL14) v(BLB14) v(SQ15) v(SQB15) v(SQ14) v(SQB14) v(RBL) v(WL0)
-.option method=gear reltol=1e-4
+.option method=gear
 
 .control
 set num_threads=1

@@ -48,6 +48,13 @@ stepping and took about 140 s of CPU before the transient began. Starting guesse
 for the control flops and the Q latches, and a reset on the bench's load flops, brought it to
 about 70 s. The presets stay `.ic` without `uic`.
 
+## Split bench operating point failed at ss, -40 C
+In CI's first whole run, 4 of the 30 mismatch samples of the split bench at ss, -40 C stopped
+in the operating point (gmin and source stepping failed, then the transient fallback ran into
+timestep too small). With the default relative tolerance instead of 1e-4 every sample converges,
+and the fourteen load cells on WL0 and the two Q latches now start from a set state as well.
+All 150 samples then ran at the five corners.
+
 ## Bitlines swing almost fully before sense enable
 Not a functional failure, but far from the error budget. The detector, done latch and SAE
 driver take 215 to 460 ps (t_drv) while a cell discharges its 24 fF bitline at 2 to 4 mV/ps,
