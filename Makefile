@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/flare_bank.toml
 TYPICAL := tt_1v20_27C
 
-.PHONY: all pattern decks check-decks test pending clean
+.PHONY: all pattern decks check-decks test pending budget clean
 
 all: pattern
 
@@ -27,6 +27,12 @@ test: check-decks
 pending:
 	@echo "signoff/pending (rows not met and parts not built yet):"
 	@cat signoff/pending
+
+# the error budget's block figures at every corner, without mismatch (doc/error_budget.md)
+CORNERS := tt_1v20_27C,ss_1v08_m40C,ff_1v32_105C,sf_1v08_m40C,fs_1v08_105C
+budget:
+	$(SIGNOFF) sim $(CONFIG) budget --corner $(CORNERS) --samples 0
+	$(SIGNOFF) sim $(CONFIG) split --corner $(CORNERS) --samples 0
 
 clean:
 	rm -rf build

@@ -35,12 +35,55 @@ amplifiers. The timing therefore follows the cell current over process, supply a
 
 ## Results
 
-All figures come from the schematic (hand-written SPICE with estimated wire loads); nothing is
-drawn or extracted yet. Each names the run that made it: `sim BENCH CORNER` stands for
-`signoff sim signoff/flare_bank.toml BENCH --corner CORNER`, with the rows' own mismatch samples
-where they have them.
+Every figure below comes from the schematic (hand-written SPICE with estimated wire loads);
+nothing is drawn or extracted yet. The table is signoff's own `spec/table.md`, copied unchanged
+from the whole `signoff run signoff/flare_bank.toml` of commit fe65c31, as run by `.ci/run` on a
+clean clone. "Where" gives the corner of the worst value, and the sample where mismatch was drawn.
+The rows without a figure belong to parts that are not built yet (see `signoff/pending`); the
+last ten rows are the project's own, from the design review.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| 16 checkerboard writes then 16 reads at 50 MHz, typical corner: bits read back correctly | at least 256 | 256 | bits | tt_1v20_27C | 256 | 256 | met on the schematic |
+| 16 checkerboard writes then 16 reads at 50 MHz, every corner: bits read back correctly | at least 256 | 256 | bits | tt_1v20_27C | 256 | 256 | met on the schematic |
+| read access, clock edge to data out, at 1.08 V and both ends of the temperature range | at most 5 | 2.9314 | ns | ss_1v08_m40C temp=105 vdd=1.08 | 1.7783 | 2.9314 | met on the schematic |
+| read static noise margin at 1.08 V, mean of 50 mismatch samples | at least 40 | 151.36 | mV | ff_1v32_105C vdd=1.08, mean of 50 samples | 151.36 | 246.46 | met on the schematic |
+| read static noise margin at 1.08 V, sigma of 50 mismatch samples | at most 125 | 7.9227 | mV | ff_1v32_105C vdd=1.08, sigma of 50 samples | 7.5935 | 7.9227 | met on the schematic |
+| write margin at 1.08 V (highest bitline voltage that still flips the cell), mean of 50 samples | at least 150 | 290.61 | mV | sf_1v08_m40C vdd=1.08, mean of 50 samples | 290.61 | 445.43 | met on the schematic |
+| write margin at 1.08 V, sigma of 50 mismatch samples | at most 232 | 17.342 | mV | ss_1v08_m40C vdd=1.08, sigma of 50 samples | 16.472 | 17.342 | met on the schematic |
+| replica-timed bitline split at sense enable, smallest over cell, replica and sense-amplifier mismatch | at least 0 | 835.23 | mV | sf_1v08_m40C sample 21 | 835.23 | 1087.8 | met on the schematic |
+| sense-amplifier input offset, sigma of 30 mismatch samples | at most 216 | 6.5934 | mV | ff_1v32_105C, sigma of 30 samples | 4.5124 | 6.5934 | met on the schematic |
+| standby current, clock stopped, fast corner, 1.32 V, 105 C | at most 30 | 2.5819 | uA | ff_1v32_105C | 2.5819 | 2.5819 | met on the schematic |
+| active current at 50 MHz, alternating read and write, typical corner, 1.2 V, 27 C | at most 100 | 78.971 | uA | tt_1v20_27C | 78.971 | 78.971 | met on the schematic |
+| model against transistors: bitline split at sense enable, absolute error | at most 10 |  | % |  |  |  | not measured |
+| model-predicted macro yield, slow corner, 1.08 V, 105 C | at least 99.9 |  | % |  |  |  | not measured (stretch) |
+| self-checking cocotb bench of the pointer controller around a functional SRAM model: failed tests | at most 0 |  | tests |  |  |  | not measured |
+| Icarus reset test of the pointer controller: outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
+| pointer controller after the stock OpenROAD flow: setup slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| pointer controller after the stock OpenROAD flow: hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| pointer controller after the stock OpenROAD flow: routing violations | at most 0 |  | violations |  |  |  | not measured |
+| drawn 16x16 array with its replica column: area | no limit |  | um2 |  |  |  | not measured (stretch) |
+| pointer controller after the stock OpenROAD flow: core area | no limit |  | um2 |  |  |  | not measured (stretch) |
+| 16 writes of data unique to each address ({~A, A, ~A, A}) then 16 reads: bits read back correctly | at least 256 | 256 | bits | tt_1v20_27C | 256 | 256 | met on the schematic |
+| RBL below VDD at the start of any wordline pulse in the pattern run | at most 50 | 0 | mV | tt_1v20_27C | 0 | 0 | met on the schematic |
+| Q bits that move during a write or an idle cycle | at most 0 | 0 | bits | tt_1v20_27C | 0 | 0 | met on the schematic |
+| wordline pulses in each active cycle, fewest | at least 1 | 1 | pulses | tt_1v20_27C | 1 | 1 | met on the schematic |
+| wordline pulses in each active cycle, most | at most 1 | 1 | pulses | tt_1v20_27C | 1 | 1 | met on the schematic |
+| wordline pulses in idle cycles | at most 0 | 0 | pulses | tt_1v20_27C | 0 | 0 | met on the schematic |
+| wordlines above VDD/2 at the same time | at most 1 | 1 | wordlines | tt_1v20_27C | 1 | 1 | met on the schematic |
+| sense-amplifier input offset, mean of 30 mismatch samples | at least -5, at most 5 | -1.0156 | mV | ff_1v32_105C, mean of 30 samples | -1.0156 | 0.034179 | met on the schematic |
+| split bench: both far columns (data 0 and data 1) resolved correctly, in every sample | at least 2 | 2 | reads | tt_1v20_27C sample 1 | 2 | 2 | met on the schematic |
+| SAE fall after the slowest Q bit has moved, in both reads of the access bench | at least 0 | 8.0938 | ns | ss_1v08_m40C temp=105 vdd=1.08 | 8.0938 | 8.8796 | met on the schematic |
+
+| figure | value | run |
+|---|---|---|
+| read SNM, mean - 4 sigma (goal, at least 40 mV) | 119.7 mV | same run, worst mean and worst sigma |
+| write margin, mean - 4 sigma (goal, at least 150 mV) | 221.2 mV | same run |
+| smallest split over offset sigma (goal, at least 5) | 126.7 | same run |
+| access time at tt, 1.08 V | 2.30 ns at 105 C | same run, `spec/values.csv` |
+
+The split is far above the error budget's nominal 180 mV, because the bitlines are almost fully
+discharged when SAE rises; doc/error_budget.md explains why and what comes next.
 
 ## Running it
 
@@ -77,7 +120,9 @@ sets the done latch, which ends WLEN and, in a read only, raises SAE. The sense 
 isolate themselves from the bitlines and resolve, and their two outputs set or reset the Q
 latch. Precharge restarts once done is set, the far end of RWL is low and, in a read, SAE is up.
 Done, SAE and CYC clear only when CLK falls, so no second access can start in one cycle and Q
-moves only in a read.
+moves only in a read. The cycle latch is the CE clock gate's own latch, which holds CE through
+the high phase; since done cannot clear while CYC is high, the access cannot restart and no
+separate one-shot on the clock edge is used.
 
 ## Layout of the repository
 
@@ -112,7 +157,28 @@ buffer. The macro has its own supply source, so the current figures exclude the 
 
 ## CPU time
 
-CPU_TABLE
+The CPU minutes of each bench in the same CI run, on 8 cores with every run single-threaded.
+The whole `.ci/run` took 45 minutes of wall time, inside CI's 120 but above the 30 we aim at.
+The critical path is the pattern bench at ss (about 18 minutes) and the unique bench, which
+signoff starts last.
+
+| bench | runs | CPU minutes | longest run (s) |
+|---|---|---|---|
+| pattern | 5 | 82 | 1051 |
+| unique | 1 | 15 | 950 |
+| access | 10 | 56 | 445 |
+| active | 5 | 28 | 365 |
+| standby | 1 | 3 | 211 |
+| split | 150 | 54 | 91 |
+| offset | 150 | 23 | 13 |
+| snm | 250 | 2 | 1 |
+| wm | 250 | 3 | 2 |
+| total | | 266 | |
+
+Before the long benches were written, one short run of the whole macro at ss, -40 C was timed:
+the operating point with the array preset took about 170 s, and each further 20 ns cycle about
+20 s, on a loaded machine. Whole-macro decks therefore set TMAX to 0.5 ns, save only the nodes
+they measure, use KLU, and give the operating point starting guesses for the control latches.
 
 ## What is not built yet
 

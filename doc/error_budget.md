@@ -21,8 +21,8 @@ with no mismatch, at each corner of the specification.
 | sf_1v08_m40C | 46.00 | 46.00 | 0.001 | 24.41 | 24.41 | 801 | 164 | 365 | 533 | 930 |
 | fs_1v08_105C | 56.15 | 56.16 | 6.04 | 23.56 | 23.56 | 830 | 149 | 380 | 539 | 963 |
 
-The first six columns come from `signoff sim signoff/flare_bank.toml budget --corner CORNER
---samples 0`. The budget bench holds one cell or one active replica cell on a bitline at VDD
+All of them are made by `make budget`. The first six columns come from `signoff sim
+signoff/flare_bank.toml budget --corner CORNER --samples 0`. The budget bench holds one cell or one active replica cell on a bitline at VDD
 for the currents, puts fifteen unselected cells with the opposite data on a bitline at VDD for
 the leakage, and sweeps a complete column (16 cells, precharge, write driver, open sense
 amplifier, 6 fF of estimated wire) and the replica bitline from VDD down 200 mV for the
@@ -38,11 +38,12 @@ junctions, the same precharge block, a dummy write driver and a dummy sense ampl
 
 | share | budget | this design |
 |---|---|---|
-| sense-amplifier offset, abs(mean) + 5 sigma | at most 55 mV | see the offset rows (sigma at most 6.6 mV in the block runs, so about 35 mV) |
+| sense-amplifier offset, abs(mean) + 5 sigma | at most 55 mV | 34 mV at ff (mean -1.0 mV, sigma 6.6 mV, 30 samples, offset rows of CI's signoff run of commit fe65c31) |
 | leakage of 15 cells, 105 C | at most 5% of the nominal split | I_leak15 / I_cell is 0.015% at ff and 0.011% at fs |
-| replica timing spread, 3 sigma | at most 20% of the nominal split | not yet measured apart; the split's mismatch run gives the total |
-| cell current spread, 3 sigma | at most 35% of the nominal split | not yet measured apart; the split's mismatch run gives the total |
+| replica timing spread, 3 sigma | at most 20% of the nominal split | not measured apart yet; t_rbl has a sigma of 5.6 ps at ss (mean 212 ps) and 4.4 ps at sf (mean 164 ps), read from the split logs of CI's run of commit fe65c31 |
+| cell current spread, 3 sigma | at most 35% of the nominal split | not measured apart yet; with the bitline nearly at VSS at sense enable, the split's own sigma is 17 mV at ss and 30 mV at sf (same logs) |
 | nominal split at the worst corner | at least 180 mV | 930 mV at sf_1v08_m40C |
+| smallest split under mismatch, over offset sigma | at least 5 (about 7 planned) | 835 mV over 6.59 mV, 127 (150 samples, CI's signoff run of commit fe65c31) |
 
 ## Where the first cut stands
 
