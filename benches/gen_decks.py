@@ -204,11 +204,12 @@ def standby():
     """A few writes leave a real pattern, then CLK stops low and, after one idle edge, high."""
     cycles = [(0, 0, 0, 0)] + [(1, 1, w, checkerboard(w)) for w in range(4)] + [(0, 0, 0, 0)]
     preset = {w: ~checkerboard(w) & 0xFFFF for w in range(WORDS)}
-    low_from, low_to = rise(len(cycles)) - 2, rise(len(cycles)) + 40
-    high_from, high_to = low_to + 30, low_to + 50
+    # CLK stays low from the last cycle until low_to, then rises once and stays high
+    low_to = rise(len(cycles)) + 40
+    high_to = low_to + 50
     stop = high_to + 0.1
-    tail = [f"meas tran i_low avg i(vdd) from={low_from + 30:.2f}n to={low_to:.2f}n",
-            f"meas tran i_high avg i(vdd) from={high_from:.2f}n to={high_to:.2f}n",
+    tail = [f"meas tran i_low avg i(vdd) from={low_to - 12:.2f}n to={low_to:.2f}n",
+            f"meas tran i_high avg i(vdd) from={high_to - 20:.2f}n to={high_to:.2f}n",
             "let i_low_ua = -i_low * 1e6",
             "let i_high_ua = -i_high * 1e6",
             "let i_standby_ua = max(i_low_ua, i_high_ua)",
