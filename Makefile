@@ -31,8 +31,7 @@ pending:
 # the error budget's block figures at every corner, without mismatch (doc/error_budget.md)
 CORNERS := tt_1v20_27C,ss_1v08_m40C,ff_1v32_105C,sf_1v08_m40C,fs_1v08_105C
 budget:
-	$(SIGNOFF) sim $(CONFIG) budget --corner $(CORNERS) --samples 0
-	$(SIGNOFF) sim $(CONFIG) split --corner $(CORNERS) --samples 0
+	$(SIGNOFF) sim $(CONFIG) budget split --corner $(CORNERS) --samples 0
 
 clean:
 	rm -rf build
