@@ -15,19 +15,20 @@ with no mismatch, at each corner of the specification.
 
 | corner | I_cell (uA) | I_rep (uA) | I_leak15 (nA) | C_BL (fF) | C_RBL (fF) | V_det (mV) | t_rbl (ps) | t_drv (ps) | WL to SAE (ps) | split (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v20_27C | 74.48 | 74.48 | 0.085 | 24.33 | 24.33 | 881 | 119 | 294 | 419 | 1064 |
-| ss_1v08_m40C | 40.63 | 40.63 | 0.0005 | 23.68 | 23.68 | 885 | 211 | 460 | 679 | 991 |
-| ff_1v32_105C | 105.76 | 105.84 | 15.99 | 24.36 | 24.37 | 874 | 78 | 216 | 300 | 1067 |
-| sf_1v08_m40C | 46.00 | 46.00 | 0.001 | 24.41 | 24.41 | 801 | 164 | 365 | 533 | 930 |
-| fs_1v08_105C | 56.15 | 56.16 | 6.04 | 23.56 | 23.56 | 830 | 149 | 380 | 539 | 963 |
+| tt_1v20_27C | 74.48 | 74.48 | 0.085 | 24.33 | 24.33 | 888 | 119 | 296 | 422 | 1066 |
+| ss_1v08_m40C | 40.63 | 40.63 | 0.0005 | 23.68 | 23.68 | 889 | 212 | 460 | 677 | 991 |
+| ff_1v32_105C | 105.76 | 105.84 | 15.99 | 24.36 | 24.37 | 855 | 77 | 220 | 304 | 1072 |
+| sf_1v08_m40C | 46.00 | 46.00 | 0.001 | 24.41 | 24.41 | 804 | 164 | 366 | 535 | 931 |
+| fs_1v08_105C | 56.15 | 56.16 | 6.04 | 23.56 | 23.56 | 832 | 150 | 379 | 538 | 963 |
 
-All of them are made by `make budget`. The first six columns come from `signoff sim
-signoff/flare_bank.toml budget --corner CORNER --samples 0`. The budget bench holds one cell or one active replica cell on a bitline at VDD
-for the currents, puts fifteen unselected cells with the opposite data on a bitline at VDD for
-the leakage, and sweeps a complete column (16 cells, precharge, write driver, open sense
-amplifier, 6 fF of estimated wire) and the replica bitline from VDD down 200 mV for the
-capacitances (charge over swing). The last five columns come from `signoff sim
-signoff/flare_bank.toml split --corner CORNER --samples 0`: V_det is VDD less RBL when the
+Every column comes from `make budget` on commit 566e417, which runs the budget and split
+benches in one `signoff sim signoff/flare_bank.toml budget split --corner CORNERS --samples 0`
+(the split deck is the one of CI's run of fe65c31). The budget bench gives the first six
+columns: it holds one cell or one active replica cell on a bitline at VDD for the currents,
+puts fifteen unselected cells with the opposite data on a bitline at VDD for the leakage, and
+sweeps a complete column (16 cells, precharge, write driver, open sense amplifier, 6 fF of
+estimated wire) and the replica bitline from VDD down 200 mV for the capacitances (charge
+over swing). The split bench gives the last five: V_det is VDD less RBL when the
 detector output crosses VDD/2, t_rbl runs from RWL to the detector output, and t_drv from the
 detector output to SAE, all at 50% points. The split is the smaller of the two far columns.
 
@@ -48,11 +49,12 @@ junctions, the same precharge block, a dummy write driver and a dummy sense ampl
 ## Where the first cut stands
 
 The equation assumes the bitline is still falling linearly at sense enable. In this first cut
-it is not: t_drv is 215 to 460 ps, while a cell discharges its 24 fF bitline at 2 to 4 mV/ps, so
-the falling bitline is within 60 mV of VSS when SAE rises. The linear form predicts 1.26 V at
-tt, which the supply caps. The split is therefore nearly the full supply at every corner, and
-mismatch in the cell and replica currents moves it little. Reads have a large margin over the
-offset, but the read energy and the access time carry the cost of the full swing. Shortening
+it is not: t_drv is 220 to 460 ps, while a cell discharges its 24 fF bitline at 2 to 4 mV/ps, so
+the falling bitline is 36 to 159 mV above VSS when SAE rises (same runs). The linear form,
+with the measured t_rbl + t_drv, predicts 1.27 V at tt, which the supply caps. The split is
+therefore nearly the full supply at every corner, and mismatch in the cell and replica
+currents moves it little. Reads have a large margin over the offset, but the read energy and
+the access time carry the cost of the full swing. Shortening
 the detector-to-SAE path (a lower-threshold detector driving a smaller SAE predriver directly)
 is the way to bring the split down towards the budget's 180 mV, and is left for the polishing
 of the read path.
@@ -60,7 +62,7 @@ of the read path.
 ## Choice of k
 
 We chose k = 4. At tt the replica term C_RBL * V_det / (k * I_rep) is 72 ps with k = 4, against
-a t_drv of 294 ps, so the replica share of t_se is about a quarter. With four active cells the
+a t_drv of 296 ps, so the replica share of t_se is about a fifth. With four active cells the
 replica current averages four cells' mismatch, which halves its sigma against one cell. Fewer
 cells would lengthen t_se and let the bitline swing still further; more cells would shorten
 the replica term only a little, because t_drv dominates, and would cost wordline load and

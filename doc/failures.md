@@ -57,7 +57,8 @@ All 150 samples then ran at the five corners.
 
 ## Bitlines swing almost fully before sense enable
 Not a functional failure, but far from the error budget. The detector, done latch and SAE
-driver take 215 to 460 ps (t_drv) while a cell discharges its 24 fF bitline at 2 to 4 mV/ps,
-so the bitline is nearly at VSS when SAE rises (split 930 to 1070 mV over the corners). Reads
-are correct and the write pulse is long, but the read energy and access time are higher than
-they need to be. A shorter SAE path is the next step for the read path.
+driver take 220 to 460 ps (t_drv) while a cell discharges its 24 fF bitline at 2 to 4 mV/ps,
+so the bitline is nearly at VSS when SAE rises (split 931 to 1072 mV over the corners, `make
+budget` on commit 566e417). Reads are correct and the write pulse is long, but the read
+energy and access time are higher than they need to be. A shorter SAE path is the next step
+for the read path.
