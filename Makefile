@@ -1,15 +1,24 @@
 # FLARE-BANK: main job and tests
 SIGNOFF ?= signoff
 PYTHON ?= python3
+# the layout script needs the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/flare_bank.toml
+ARRAY_CONFIG := signoff/flare_bank_array.toml
 TYPICAL := tt_1v20_27C
 
-.PHONY: all pattern decks check-decks test pending budget clean
+.PHONY: all gds pattern decks check-decks test pending budget crossings clean
 
-all: pattern
+all: gds pattern
+
+# drawn core: fb_array with its replica column, from the klayout.db script
+GDS := build/gds/fb_array.gds
+gds: $(GDS)
+$(GDS): layout/fb_array.py
+	$(PYTHON_EXE) layout/fb_array.py $@
 
 # main job: checkerboard pattern at the typical corner, with every word read back
-pattern: decks
+pattern: decks gds
 	$(SIGNOFF) sim $(CONFIG) pattern --corner $(TYPICAL)
 
 decks:
@@ -19,9 +28,10 @@ decks:
 check-decks: decks
 	git diff --exit-code --stat -- benches/
 
-test: check-decks
+test: check-decks gds
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(ARRAY_CONFIG)
 	@$(MAKE) --no-print-directory pending
 
 pending:
@@ -32,6 +42,10 @@ pending:
 CORNERS := tt_1v20_27C,ss_1v08_m40C,ff_1v32_105C,sf_1v08_m40C,fs_1v08_105C
 budget:
 	$(SIGNOFF) sim $(CONFIG) budget split --corner $(CORNERS) --samples 0
+
+# each block's shortest bench at the crossings of the ranges, outside CI (doc/corner_crossings.md)
+crossings:
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

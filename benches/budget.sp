@@ -61,9 +61,12 @@ Xcwd BLS BLSB 0 0 VDD 0 fb_wdrv
 Xcsa BLS BLSB 0 SQ SQB VDD 0 fb_sa
 Cbls BLS 0 6f
 
-* the replica bitline swept the same way, RWL low, precharge off
+* the replica bitline swept the same way, RWL low, precharge off, with its dummy periphery
 VRSW RBLS 0 PWL(0 {vdd} 1n {vdd} 2n {vdd-0.2})
-Xrep 0 RBLS VDD VDD 0 fb_replica
+Xrep 0 RBLS VDD 0 fb_replica
+Xrpre RBLS VDD VDD VDD fb_precharge
+Xrwd RBLS VDD 0 0 VDD 0 fb_wdrv
+Xrsa RBLS VDD 0 RSQ RSQB VDD 0 fb_sa
 Crbls RBLS 0 6f
 
 .save i(VBLC) i(VRBLC) i(VBLBL) i(VSW) i(VRSW)

@@ -1,10 +1,12 @@
 fb_sa input offset, bisection on the bitline split
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../spice/fb_sa.spice
+.include ../spice/fb_ctrl.spice
 
 * split = v(BL) - v(BLB) after the read ramp, around a common drop of half
 * the smallest budgeted split (72 mV)
+* This is the operating point where the offset matters: both bitlines near VDD. In today's macro the
+* low bitline is close to VSS when SAE rises, so there the split is far larger than any offset.
 .param split=0
 .param vcm=36m
 
@@ -20,10 +22,12 @@ Rblb blb_src blb 10k
 Cbl  bl  0 20f
 Cblb blb 0 20f
 
-* SAE driver, loaded by the other 15 sense amplifiers (about 5 fF each) and wire
+* SAE from the macro's own last two driver stages (fb_ctrl_timing), fed by a kit buffer and
+* loaded by the other 15 sense amplifiers (about 5 fF each) and wire
 Vsen sae_in 0 pwl(0 0 3n 0 3.05n {vdd})
-XSAE1 sae_mid sae_in vdd 0 sg13g2_buf_2
-XSAE2 sae sae_mid vdd 0 sg13g2_buf_8
+XSAEB saer sae_in vdd 0 sg13g2_buf_2
+XSAE1 saer saeb vdd 0 fb_ctrl_inv wn=0.6u wp=1.2u
+XSAE2 saeb sae vdd 0 fb_ctrl_inv wn=2u wp=4u
 Csae sae 0 90f
 
 Xdut bl blb sae q qb vdd 0 fb_sa

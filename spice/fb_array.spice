@@ -6,7 +6,7 @@
 + BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
 + BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL RBL PCHB VDD VSS
++ RWL RBL VDD VSS
 
 * row 0
 Xr0c0 BL0 BLB0 WL0 VDD VSS fb_bitcell
@@ -297,59 +297,6 @@ Xr15c14 BL14 BLB14 WL15 VDD VSS fb_bitcell
 Xr15c15 BL15 BLB15 WL15 VDD VSS fb_bitcell
 
 * replica column at the far end of the wordlines
-Xrep RWL RBL PCHB VDD VSS fb_replica
+Xrep RWL RBL VDD VSS fb_replica
 
-* estimated wire loads until the array is drawn
-* bitlines: about 40 um of Metal2 over 16 cells
-Cbl0 BL0 VSS 6f
-Cblb0 BLB0 VSS 6f
-Cbl1 BL1 VSS 6f
-Cblb1 BLB1 VSS 6f
-Cbl2 BL2 VSS 6f
-Cblb2 BLB2 VSS 6f
-Cbl3 BL3 VSS 6f
-Cblb3 BLB3 VSS 6f
-Cbl4 BL4 VSS 6f
-Cblb4 BLB4 VSS 6f
-Cbl5 BL5 VSS 6f
-Cblb5 BLB5 VSS 6f
-Cbl6 BL6 VSS 6f
-Cblb6 BLB6 VSS 6f
-Cbl7 BL7 VSS 6f
-Cblb7 BLB7 VSS 6f
-Cbl8 BL8 VSS 6f
-Cblb8 BLB8 VSS 6f
-Cbl9 BL9 VSS 6f
-Cblb9 BLB9 VSS 6f
-Cbl10 BL10 VSS 6f
-Cblb10 BLB10 VSS 6f
-Cbl11 BL11 VSS 6f
-Cblb11 BLB11 VSS 6f
-Cbl12 BL12 VSS 6f
-Cblb12 BLB12 VSS 6f
-Cbl13 BL13 VSS 6f
-Cblb13 BLB13 VSS 6f
-Cbl14 BL14 VSS 6f
-Cblb14 BLB14 VSS 6f
-Cbl15 BL15 VSS 6f
-Cblb15 BLB15 VSS 6f
-Crbl RBL VSS 6f
-* wordlines: about 40 um across 17 columns
-Cwl0 WL0 VSS 8f
-Cwl1 WL1 VSS 8f
-Cwl2 WL2 VSS 8f
-Cwl3 WL3 VSS 8f
-Cwl4 WL4 VSS 8f
-Cwl5 WL5 VSS 8f
-Cwl6 WL6 VSS 8f
-Cwl7 WL7 VSS 8f
-Cwl8 WL8 VSS 8f
-Cwl9 WL9 VSS 8f
-Cwl10 WL10 VSS 8f
-Cwl11 WL11 VSS 8f
-Cwl12 WL12 VSS 8f
-Cwl13 WL13 VSS 8f
-Cwl14 WL14 VSS 8f
-Cwl15 WL15 VSS 8f
-Crwl RWL VSS 8f
 .ends fb_array

@@ -1,4 +1,4 @@
-* fb_replica: replica bitline with hard-wired cells, its precharge and dummy periphery
+* fb_replica: replica column, 16 hard-wired cells on RBL
 
 * active replica cell
 * The BLB-side node is tied to VDD, so the cell's own pull-down holds the RBL-side node low: a stored 0
@@ -23,20 +23,14 @@ XPU0 VDD VSS VDD VDD sg13_lv_pmos w=0.15u l=0.18u
 XPU1 VSS VDD VDD VDD sg13_lv_pmos w=0.15u l=0.18u
 .ends fb_replica_off
 
-* wordline load of one idle cell: its two access gates
-.subckt fb_replica_wlload RWL VSS
-XG0 VSS RWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XG1 VSS RWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-.ends fb_replica_wlload
-
-.subckt fb_replica RWL RBL PCHB VDD VSS
+.subckt fb_replica RWL RBL VDD VSS
 * 4 active cells set the replica current
 Xon0 RBL RWL VDD VSS fb_replica_on
 Xon1 RBL RWL VDD VSS fb_replica_on
 Xon2 RBL RWL VDD VSS fb_replica_on
 Xon3 RBL RWL VDD VSS fb_replica_on
 
-* the rest load RBL and RWL as a column and a wordline would
+* the rest load RBL as a column would
 Xoff4 RBL VDD VSS fb_replica_off
 Xoff5 RBL VDD VSS fb_replica_off
 Xoff6 RBL VDD VSS fb_replica_off
@@ -49,21 +43,5 @@ Xoff12 RBL VDD VSS fb_replica_off
 Xoff13 RBL VDD VSS fb_replica_off
 Xoff14 RBL VDD VSS fb_replica_off
 Xoff15 RBL VDD VSS fb_replica_off
-Xwl4 RWL VSS fb_replica_wlload
-Xwl5 RWL VSS fb_replica_wlload
-Xwl6 RWL VSS fb_replica_wlload
-Xwl7 RWL VSS fb_replica_wlload
-Xwl8 RWL VSS fb_replica_wlload
-Xwl9 RWL VSS fb_replica_wlload
-Xwl10 RWL VSS fb_replica_wlload
-Xwl11 RWL VSS fb_replica_wlload
-Xwl12 RWL VSS fb_replica_wlload
-Xwl13 RWL VSS fb_replica_wlload
-Xwl14 RWL VSS fb_replica_wlload
-Xwl15 RWL VSS fb_replica_wlload
 
-* periphery of a column, so C_RBL follows C_BL
-Xpre RBL VDD PCHB VDD fb_precharge
-Xwd RBL VDD VSS VSS VDD VSS fb_wdrv
-Xsa RBL VDD VSS SAQ SAQB VDD VSS fb_sa
 .ends fb_replica

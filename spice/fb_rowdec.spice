@@ -36,6 +36,11 @@ XMN Y A VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 XMP Y A VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 .ends fb_rowdec_wldrv
 
+* access gate, as a load on RWL
+.subckt fb_rowdec_gate G VSS
+XMN VSS G VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+.ends fb_rowdec_gate
+
 .subckt fb_rowdec A3 A2 A1 A0 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDD VSS
 
 * address complements
@@ -108,5 +113,32 @@ XWLR RWL NRR VDD VSS fb_rowdec_wldrv
 XNRD0 NRD0 VSS PLR VDD VSS fb_rowdec_nand2
 XNRD1 NRD1 VSS PLR VDD VSS fb_rowdec_nand2
 XNRD2 NRD2 VSS PLR VDD VSS fb_rowdec_nand2
+
+* The 12 idle replica cells hold their access gates at VSS, so their 24 gates hang on RWL here,
+* beside its driver, and RWL carries a wordline's 32 gates.
+XRL0 RWL VSS fb_rowdec_gate
+XRL1 RWL VSS fb_rowdec_gate
+XRL2 RWL VSS fb_rowdec_gate
+XRL3 RWL VSS fb_rowdec_gate
+XRL4 RWL VSS fb_rowdec_gate
+XRL5 RWL VSS fb_rowdec_gate
+XRL6 RWL VSS fb_rowdec_gate
+XRL7 RWL VSS fb_rowdec_gate
+XRL8 RWL VSS fb_rowdec_gate
+XRL9 RWL VSS fb_rowdec_gate
+XRL10 RWL VSS fb_rowdec_gate
+XRL11 RWL VSS fb_rowdec_gate
+XRL12 RWL VSS fb_rowdec_gate
+XRL13 RWL VSS fb_rowdec_gate
+XRL14 RWL VSS fb_rowdec_gate
+XRL15 RWL VSS fb_rowdec_gate
+XRL16 RWL VSS fb_rowdec_gate
+XRL17 RWL VSS fb_rowdec_gate
+XRL18 RWL VSS fb_rowdec_gate
+XRL19 RWL VSS fb_rowdec_gate
+XRL20 RWL VSS fb_rowdec_gate
+XRL21 RWL VSS fb_rowdec_gate
+XRL22 RWL VSS fb_rowdec_gate
+XRL23 RWL VSS fb_rowdec_gate
 
 .ends fb_rowdec

@@ -26,7 +26,12 @@ Xarr
 + BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
 + BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL RBL PCHB VDD VSS fb_array
++ RWL RBL VDD VSS fb_array
+
+* replica column periphery: a column's precharge, write-driver and sense-amplifier junctions on RBL
+Xpre_r RBL VDD PCHB VDD fb_precharge
+Xwd_r RBL VDD VSS VSS VDD VSS fb_wdrv
+Xsa_r RBL VDD VSS SAQR SAQBR VDD VSS fb_sa
 
 * column periphery
 Xpre0 BL0 BLB0 PCHB VDD fb_precharge
@@ -78,7 +83,7 @@ Xpre15 BL15 BLB15 PCHB VDD fb_precharge
 Xwd15 BL15 BLB15 DL15 WEN VDD VSS fb_wdrv
 Xsa15 BL15 BLB15 SAE SQ15 SQB15 VDD VSS fb_sa
 
-* estimated wire loads across 17 columns, until the periphery is drawn
+* estimated wire loads across 17 columns; the periphery is not drawn
 Cpchb PCHB VSS 8f
 Csae SAE VSS 8f
 Cwen WEN VSS 8f

@@ -52,9 +52,10 @@ def test_aliased_decoder_is_caught_by_unique_data_only():
 
 @pytest.mark.parametrize("levels", [[1, 0, 0, 1, 1, 0], [0, 1, 1, 1, 0, 1]])
 def test_pwl_level_is_stable_around_each_capturing_edge(levels):
-    points = pwl_points(gen_decks.pwl("s", "S", levels))
+    edges = [gen_decks.rise(n) for n in range(len(levels))]
+    points = pwl_points(gen_decks.pwl("s", "S", levels, edges))
     for n, level in enumerate(levels):
-        edge = gen_decks.rise(n)
+        edge = edges[n]
         assert level_at(points, edge - 1.0) == level
         assert level_at(points, edge + 1.0) == level
 
@@ -63,7 +64,7 @@ def test_pattern_presets_the_inverse_of_what_it_writes(tmp_path, monkeypatch):
     monkeypatch.setattr(gen_decks, "HERE", tmp_path)
     gen_decks.pattern(gen_decks.checkerboard, "test", "pattern")
     text = (tmp_path / "pattern.sp").read_text()
-    presets = dict(re.findall(r"\.ic v\(xdut\.xarr\.(xr\d+c\d+)\.q\)=(\S+)", text))
+    presets = dict(re.findall(r"\.ic v\(xdut\.xarr\.(xr\d+c\d+)_q\)=(\S+)", text))
     assert len(presets) == 256
     for word in range(16):
         for bit in range(16):
@@ -77,3 +78,30 @@ def test_pattern_reads_every_bit_once(tmp_path, monkeypatch):
     gen_decks.pattern(gen_decks.checkerboard, "test", "pattern")
     text = (tmp_path / "pattern.sp").read_text()
     assert len(re.findall(r"^let bits_read = bits_read \+ 1$", text, re.M)) == 256
+
+
+@pytest.mark.parametrize("bench", ["pattern", "access", "standby", "active", "split", "array_standby"])
+def test_preset_check_counts_every_preset_node_at_its_level(tmp_path, monkeypatch, bench):
+    monkeypatch.setattr(gen_decks, "HERE", tmp_path)
+    if bench == "pattern":
+        gen_decks.pattern(gen_decks.checkerboard, "test", "pattern")
+    else:
+        getattr(gen_decks, bench)()
+    text = (tmp_path / f"{bench}.sp").read_text()
+    presets = {}
+    for line in re.findall(r"^\.ic (.*)$", text, re.M):
+        for node, level in re.findall(r"v\((\S+?)\)=(\S+)", line):
+            presets[node] = 0 if level == "0" else 1
+    assert len(presets) == 512
+    checks = dict(re.findall(r"^meas tran (p\S+) find v\((\S+?)\) at=", text, re.M))
+    assert sorted(checks.values()) == sorted(presets)
+    for name, node in checks.items():
+        expected = "gt" if presets[node] else "lt"
+        assert f"let preset_held = preset_held + ({name} {expected} vhalf)" in text
+
+
+def test_preset_check_flags_a_node_at_the_wrong_level():
+    lines = gen_decks.preset_check({w: 0 for w in range(16)}, 5.0)
+    assert "let preset_held = preset_held + (pq_3_7 lt vhalf)" in lines
+    assert "let preset_held = preset_held + (pqb_3_7 gt vhalf)" in lines
+    assert lines[-1] == "print preset_held"
