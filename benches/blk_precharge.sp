@@ -2,7 +2,9 @@ blk_precharge: bitline restore after a write
 
 .include ../spice/fb_bitcell.spice
 .include ../spice/fb_precharge.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* estimated wire loads are scaled by wire (0.5 and 2 in the crossing runs)
+.param wire=1
 
 VSUP VDD 0 {vdd}
 VGND VSS 0 0
@@ -24,8 +26,8 @@ XC12 BL BLB VSS VDD VSS fb_bitcell
 XC13 BL BLB VSS VDD VSS fb_bitcell
 XC14 BL BLB VSS VDD VSS fb_bitcell
 XC15 BL BLB VSS VDD VSS fb_bitcell
-CWBL BL VSS 5f
-CWBLB BLB VSS 5f
+CWBL BL VSS {5f*wire}
+CWBLB BLB VSS {5f*wire}
 XDUT BL BLB PCHB VDD fb_precharge
 
 * cell data alternates; the written cell (XC0) holds 0
@@ -53,68 +55,68 @@ XDUT BL BLB PCHB VDD fb_precharge
 VPC PCS 0 PWL(0 {vdd} 0.5n {vdd} 0.6n 0)
 XBPC PCHB PCS VDD VSS sg13g2_buf_4
 XPO0 BLO0 BLBO0 PCHB VDD fb_precharge
-CBLO0 BLO0 VSS 10f
-CBLBO0 BLBO0 VSS 10f
+CBLO0 BLO0 VSS {10f*wire}
+CBLBO0 BLBO0 VSS {10f*wire}
 .ic v(BLO0)=0 v(BLBO0)={vdd}
 XPO1 BLO1 BLBO1 PCHB VDD fb_precharge
-CBLO1 BLO1 VSS 10f
-CBLBO1 BLBO1 VSS 10f
+CBLO1 BLO1 VSS {10f*wire}
+CBLBO1 BLBO1 VSS {10f*wire}
 .ic v(BLO1)=0 v(BLBO1)={vdd}
 XPO2 BLO2 BLBO2 PCHB VDD fb_precharge
-CBLO2 BLO2 VSS 10f
-CBLBO2 BLBO2 VSS 10f
+CBLO2 BLO2 VSS {10f*wire}
+CBLBO2 BLBO2 VSS {10f*wire}
 .ic v(BLO2)=0 v(BLBO2)={vdd}
 XPO3 BLO3 BLBO3 PCHB VDD fb_precharge
-CBLO3 BLO3 VSS 10f
-CBLBO3 BLBO3 VSS 10f
+CBLO3 BLO3 VSS {10f*wire}
+CBLBO3 BLBO3 VSS {10f*wire}
 .ic v(BLO3)=0 v(BLBO3)={vdd}
 XPO4 BLO4 BLBO4 PCHB VDD fb_precharge
-CBLO4 BLO4 VSS 10f
-CBLBO4 BLBO4 VSS 10f
+CBLO4 BLO4 VSS {10f*wire}
+CBLBO4 BLBO4 VSS {10f*wire}
 .ic v(BLO4)=0 v(BLBO4)={vdd}
 XPO5 BLO5 BLBO5 PCHB VDD fb_precharge
-CBLO5 BLO5 VSS 10f
-CBLBO5 BLBO5 VSS 10f
+CBLO5 BLO5 VSS {10f*wire}
+CBLBO5 BLBO5 VSS {10f*wire}
 .ic v(BLO5)=0 v(BLBO5)={vdd}
 XPO6 BLO6 BLBO6 PCHB VDD fb_precharge
-CBLO6 BLO6 VSS 10f
-CBLBO6 BLBO6 VSS 10f
+CBLO6 BLO6 VSS {10f*wire}
+CBLBO6 BLBO6 VSS {10f*wire}
 .ic v(BLO6)=0 v(BLBO6)={vdd}
 XPO7 BLO7 BLBO7 PCHB VDD fb_precharge
-CBLO7 BLO7 VSS 10f
-CBLBO7 BLBO7 VSS 10f
+CBLO7 BLO7 VSS {10f*wire}
+CBLBO7 BLBO7 VSS {10f*wire}
 .ic v(BLO7)=0 v(BLBO7)={vdd}
 XPO8 BLO8 BLBO8 PCHB VDD fb_precharge
-CBLO8 BLO8 VSS 10f
-CBLBO8 BLBO8 VSS 10f
+CBLO8 BLO8 VSS {10f*wire}
+CBLBO8 BLBO8 VSS {10f*wire}
 .ic v(BLO8)=0 v(BLBO8)={vdd}
 XPO9 BLO9 BLBO9 PCHB VDD fb_precharge
-CBLO9 BLO9 VSS 10f
-CBLBO9 BLBO9 VSS 10f
+CBLO9 BLO9 VSS {10f*wire}
+CBLBO9 BLBO9 VSS {10f*wire}
 .ic v(BLO9)=0 v(BLBO9)={vdd}
 XPO10 BLO10 BLBO10 PCHB VDD fb_precharge
-CBLO10 BLO10 VSS 10f
-CBLBO10 BLBO10 VSS 10f
+CBLO10 BLO10 VSS {10f*wire}
+CBLBO10 BLBO10 VSS {10f*wire}
 .ic v(BLO10)=0 v(BLBO10)={vdd}
 XPO11 BLO11 BLBO11 PCHB VDD fb_precharge
-CBLO11 BLO11 VSS 10f
-CBLBO11 BLBO11 VSS 10f
+CBLO11 BLO11 VSS {10f*wire}
+CBLBO11 BLBO11 VSS {10f*wire}
 .ic v(BLO11)=0 v(BLBO11)={vdd}
 XPO12 BLO12 BLBO12 PCHB VDD fb_precharge
-CBLO12 BLO12 VSS 10f
-CBLBO12 BLBO12 VSS 10f
+CBLO12 BLO12 VSS {10f*wire}
+CBLBO12 BLBO12 VSS {10f*wire}
 .ic v(BLO12)=0 v(BLBO12)={vdd}
 XPO13 BLO13 BLBO13 PCHB VDD fb_precharge
-CBLO13 BLO13 VSS 10f
-CBLBO13 BLBO13 VSS 10f
+CBLO13 BLO13 VSS {10f*wire}
+CBLBO13 BLBO13 VSS {10f*wire}
 .ic v(BLO13)=0 v(BLBO13)={vdd}
 XPO14 BLO14 BLBO14 PCHB VDD fb_precharge
-CBLO14 BLO14 VSS 10f
-CBLBO14 BLBO14 VSS 10f
+CBLO14 BLO14 VSS {10f*wire}
+CBLBO14 BLBO14 VSS {10f*wire}
 .ic v(BLO14)=0 v(BLBO14)={vdd}
 XPO15 BLO15 BLBO15 PCHB VDD fb_precharge
-CBLO15 BLO15 VSS 10f
-CBLBO15 BLBO15 VSS 10f
+CBLO15 BLO15 VSS {10f*wire}
+CBLBO15 BLBO15 VSS {10f*wire}
 .ic v(BLO15)=0 v(BLBO15)={vdd}
 
 .save v(VDD) v(PCHB) v(BL) v(BLB)

@@ -2,7 +2,9 @@ blk_rowdec: row decoder with loaded wordlines
 
 .include ../spice/fb_bitcell.spice
 .include ../spice/fb_rowdec.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* estimated wire loads are scaled by wire (0.5 and 2 in the crossing runs)
+.param wire=1
 
 * wordline load: 16 cells with bitlines high, plus wire
 * Storage nodes are preset so that each cell has one low and one high side, as in use.
@@ -23,7 +25,7 @@ XC12 VDD VDD WL VDD VSS fb_bitcell
 XC13 VDD VDD WL VDD VSS fb_bitcell
 XC14 VDD VDD WL VDD VSS fb_bitcell
 XC15 VDD VDD WL VDD VSS fb_bitcell
-CWIRE WL VSS 8f
+CWIRE WL VSS {8f*wire}
 .ic v(XC0.Q)=0 v(XC0.QB)={vdd}
 .ic v(XC1.Q)=0 v(XC1.QB)={vdd}
 .ic v(XC2.Q)=0 v(XC2.QB)={vdd}

@@ -3,7 +3,9 @@ blk_wdrv: write driver on one column
 .include ../spice/fb_bitcell.spice
 .include ../spice/fb_precharge.spice
 .include ../spice/fb_wdrv.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* estimated wire loads are scaled by wire (0.5 and 2 in the crossing runs)
+.param wire=1
 
 VSUP VDD 0 {vdd}
 VGND VSS 0 0
@@ -25,8 +27,8 @@ XC12 BL BLB VSS VDD VSS fb_bitcell
 XC13 BL BLB VSS VDD VSS fb_bitcell
 XC14 BL BLB VSS VDD VSS fb_bitcell
 XC15 BL BLB VSS VDD VSS fb_bitcell
-CWBL BL VSS 5f
-CWBLB BLB VSS 5f
+CWBL BL VSS {5f*wire}
+CWBLB BLB VSS {5f*wire}
 XPC BL BLB VDD VDD fb_precharge
 XDUT BL BLB D WEN VDD VSS fb_wdrv
 
@@ -80,7 +82,7 @@ XR14 VDD VDD WL VDD VSS fb_bitcell
 .ic v(XR14.Q)=0 v(XR14.QB)={vdd}
 XR15 VDD VDD WL VDD VSS fb_bitcell
 .ic v(XR15.Q)=0 v(XR15.QB)={vdd}
-CWWL WL VSS 8f
+CWWL WL VSS {8f*wire}
 
 * D set up early, WEN and WL from the same edge
 VD DS 0 {vdd}
@@ -91,64 +93,64 @@ XBWL WL ENS VDD VSS sg13g2_buf_4
 
 * the other 15 write drivers on WEN, on lumped bitlines
 XWO0 BLO0 BLBO0 D WEN VDD VSS fb_wdrv
-CBLO0 BLO0 VSS 10f
-CBLBO0 BLBO0 VSS 10f
+CBLO0 BLO0 VSS {10f*wire}
+CBLBO0 BLBO0 VSS {10f*wire}
 .ic v(BLO0)={vdd} v(BLBO0)={vdd}
 XWO1 BLO1 BLBO1 D WEN VDD VSS fb_wdrv
-CBLO1 BLO1 VSS 10f
-CBLBO1 BLBO1 VSS 10f
+CBLO1 BLO1 VSS {10f*wire}
+CBLBO1 BLBO1 VSS {10f*wire}
 .ic v(BLO1)={vdd} v(BLBO1)={vdd}
 XWO2 BLO2 BLBO2 D WEN VDD VSS fb_wdrv
-CBLO2 BLO2 VSS 10f
-CBLBO2 BLBO2 VSS 10f
+CBLO2 BLO2 VSS {10f*wire}
+CBLBO2 BLBO2 VSS {10f*wire}
 .ic v(BLO2)={vdd} v(BLBO2)={vdd}
 XWO3 BLO3 BLBO3 D WEN VDD VSS fb_wdrv
-CBLO3 BLO3 VSS 10f
-CBLBO3 BLBO3 VSS 10f
+CBLO3 BLO3 VSS {10f*wire}
+CBLBO3 BLBO3 VSS {10f*wire}
 .ic v(BLO3)={vdd} v(BLBO3)={vdd}
 XWO4 BLO4 BLBO4 D WEN VDD VSS fb_wdrv
-CBLO4 BLO4 VSS 10f
-CBLBO4 BLBO4 VSS 10f
+CBLO4 BLO4 VSS {10f*wire}
+CBLBO4 BLBO4 VSS {10f*wire}
 .ic v(BLO4)={vdd} v(BLBO4)={vdd}
 XWO5 BLO5 BLBO5 D WEN VDD VSS fb_wdrv
-CBLO5 BLO5 VSS 10f
-CBLBO5 BLBO5 VSS 10f
+CBLO5 BLO5 VSS {10f*wire}
+CBLBO5 BLBO5 VSS {10f*wire}
 .ic v(BLO5)={vdd} v(BLBO5)={vdd}
 XWO6 BLO6 BLBO6 D WEN VDD VSS fb_wdrv
-CBLO6 BLO6 VSS 10f
-CBLBO6 BLBO6 VSS 10f
+CBLO6 BLO6 VSS {10f*wire}
+CBLBO6 BLBO6 VSS {10f*wire}
 .ic v(BLO6)={vdd} v(BLBO6)={vdd}
 XWO7 BLO7 BLBO7 D WEN VDD VSS fb_wdrv
-CBLO7 BLO7 VSS 10f
-CBLBO7 BLBO7 VSS 10f
+CBLO7 BLO7 VSS {10f*wire}
+CBLBO7 BLBO7 VSS {10f*wire}
 .ic v(BLO7)={vdd} v(BLBO7)={vdd}
 XWO8 BLO8 BLBO8 D WEN VDD VSS fb_wdrv
-CBLO8 BLO8 VSS 10f
-CBLBO8 BLBO8 VSS 10f
+CBLO8 BLO8 VSS {10f*wire}
+CBLBO8 BLBO8 VSS {10f*wire}
 .ic v(BLO8)={vdd} v(BLBO8)={vdd}
 XWO9 BLO9 BLBO9 D WEN VDD VSS fb_wdrv
-CBLO9 BLO9 VSS 10f
-CBLBO9 BLBO9 VSS 10f
+CBLO9 BLO9 VSS {10f*wire}
+CBLBO9 BLBO9 VSS {10f*wire}
 .ic v(BLO9)={vdd} v(BLBO9)={vdd}
 XWO10 BLO10 BLBO10 D WEN VDD VSS fb_wdrv
-CBLO10 BLO10 VSS 10f
-CBLBO10 BLBO10 VSS 10f
+CBLO10 BLO10 VSS {10f*wire}
+CBLBO10 BLBO10 VSS {10f*wire}
 .ic v(BLO10)={vdd} v(BLBO10)={vdd}
 XWO11 BLO11 BLBO11 D WEN VDD VSS fb_wdrv
-CBLO11 BLO11 VSS 10f
-CBLBO11 BLBO11 VSS 10f
+CBLO11 BLO11 VSS {10f*wire}
+CBLBO11 BLBO11 VSS {10f*wire}
 .ic v(BLO11)={vdd} v(BLBO11)={vdd}
 XWO12 BLO12 BLBO12 D WEN VDD VSS fb_wdrv
-CBLO12 BLO12 VSS 10f
-CBLBO12 BLBO12 VSS 10f
+CBLO12 BLO12 VSS {10f*wire}
+CBLBO12 BLBO12 VSS {10f*wire}
 .ic v(BLO12)={vdd} v(BLBO12)={vdd}
 XWO13 BLO13 BLBO13 D WEN VDD VSS fb_wdrv
-CBLO13 BLO13 VSS 10f
-CBLBO13 BLBO13 VSS 10f
+CBLO13 BLO13 VSS {10f*wire}
+CBLBO13 BLBO13 VSS {10f*wire}
 .ic v(BLO13)={vdd} v(BLBO13)={vdd}
 XWO14 BLO14 BLBO14 D WEN VDD VSS fb_wdrv
-CBLO14 BLO14 VSS 10f
-CBLBO14 BLBO14 VSS 10f
+CBLO14 BLO14 VSS {10f*wire}
+CBLBO14 BLBO14 VSS {10f*wire}
 .ic v(BLO14)={vdd} v(BLBO14)={vdd}
 
 .save v(VDD) v(WEN) v(WL) v(BL) v(BLB) v(XC0.Q) v(XC0.QB)
