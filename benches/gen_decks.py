@@ -327,8 +327,8 @@ meas tran blb15 find v(blb15) when v(sae)=vhalf rise=1
 meas tran bl14 find v(bl14) when v(sae)=vhalf rise=1
 meas tran blb14 find v(blb14) when v(sae)=vhalf rise=1
 meas tran t_wl when v(wl0)=vhalf rise=1
-meas tran sqb15 find v(sqb15) at=4.3n
-meas tran sq14 find v(sq14) at=4.3n
+meas tran sqb15 find v(sqb15) at=3.4n
+meas tran sq14 find v(sq14) at=3.4n
 let split_read0_mv = (blb15 - bl15) * 1000
 let split_read1_mv = (bl14 - blb14) * 1000
 let bl_split_mv = min(split_read0_mv, split_read1_mv)
@@ -388,7 +388,7 @@ def split():
            "VDD VDD 0 {vdd}",
            "",
            "* CYC as the cycle latch's gated clock would deliver it; WEQ low for a read, address 0",
-           "VCY CYS 0 PULSE(0 {vdd} 1n 50p 50p 8n 20n)",
+           "VCY CYS 0 PULSE(0 {vdd} 0.3n 50p 50p 8n 20n)",
            "XCY CYC CYS VDD 0 sg13g2_buf_4",
            "",
            "* self-timed core and row decoder",
@@ -435,10 +435,10 @@ def split():
             "",
             ".control",
             "set num_threads=1",
-            "tran 5p 4.5n 0 20p",
-            "meas tran vhigh find v(CYC) at=4.2n",
+            "tran 5p 3.6n 0 20p",
+            "meas tran vhigh find v(CYC) at=3.3n",
             "let vhalf = vhigh / 2"]
-    out += preset_check(preset, 0.9, "xarr")
+    out += preset_check(preset, 0.25, "xarr")
     out += SPLIT_MEASURES + [".endc", ".end", ""]
     (HERE / "split.sp").write_text("\n".join(out))
 

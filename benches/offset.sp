@@ -59,7 +59,7 @@ set hi = 0.06
 * both ends of the range must resolve their own way
 alterparam split = $hi
 reset
-tran 1p 5.5n 0 5p
+tran 1p 4.5n 0 5p
 let vsup = v(vdd)[0]
 set vsup = "$&vsup"
 let swing = v(q)[length(v(q))-1] - v(qb)[length(v(qb))-1]
@@ -69,7 +69,7 @@ if swing < 0.5 * $vsup
 end
 alterparam split = $lo
 reset
-tran 1p 5.5n 0 5p
+tran 1p 4.5n 0 5p
 let swing = v(qb)[length(v(qb))-1] - v(q)[length(v(q))-1]
 if swing < 0.5 * $vsup
   echo "error: QB does not win at split = $lo"
@@ -82,7 +82,7 @@ repeat 12
   set mid = "$&mid"
   alterparam split = $mid
   reset
-  tran 1p 5.5n 0 5p
+  tran 1p 4.5n 0 5p
   let swing = v(q)[length(v(q))-1] - v(qb)[length(v(qb))-1]
   if swing > 0
     set hi = "$mid"

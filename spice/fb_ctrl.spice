@@ -56,7 +56,8 @@ Xsk SK S CKB CKI VDD VSS fb_ctrl_tg
 .ends fb_ctrl_dff
 
 * clock gate: latch transparent while CK is low, so EN must settle before CK rises
-.subckt fb_ctrl_icg EN CK CKB GCK VDD VSS wn=1u wp=2u
+* ENL is the latched enable, held from CK rising until CK falls.
+.subckt fb_ctrl_icg EN CK CKB GCK ENL VDD VSS wn=1u wp=2u
 Xt EN L CKB CK VDD VSS fb_ctrl_tg
 Xl0 L LB VDD VSS fb_ctrl_inv
 Xl1 LB LK VDD VSS fb_ctrl_inv wn=0.15u wp=0.15u lengthn=0.26u lengthp=0.26u
@@ -66,11 +67,28 @@ Xg CK ENL GCKB VDD VSS fb_ctrl_nand2 wn=0.6u wp=0.6u
 Xd GCKB GCK VDD VSS fb_ctrl_inv wn={wn} wp={wp}
 .ends fb_ctrl_icg
 
-* input buffer, two stages; also delays the data past the gated clock's insertion
+* address and data input buffer
+* The flops close about six stages after CLK (CLK buffer, clock gate, the flop's own clock
+* inverters), so the data path gets two slow stages to arrive later than that at every corner.
+* With L = 0.7 um the buffer takes 0.31 to 0.74 ns against a clock insertion of 0.15 to 0.37 ns.
+* Long channels are slower hot while the clock path is nearly flat in temperature, so the
+* setup cost is largest at ss, 105 C. Minimum widths keep the energy of 20 inputs small.
 .subckt fb_ctrl_ibuf A Y VDD VSS
 X0 A AB VDD VSS fb_ctrl_inv wn=0.2u wp=0.4u
-X1 AB Y VDD VSS fb_ctrl_inv wn=0.3u wp=0.6u
+X1 AB AD VDD VSS fb_ctrl_inv wn=0.15u wp=0.3u lengthn=0.7u lengthp=0.7u
+X2 AD ADB VDD VSS fb_ctrl_inv wn=0.15u wp=0.3u lengthn=0.7u lengthp=0.7u
+X3 ADB Y VDD VSS fb_ctrl_inv wn=0.3u wp=0.6u
 .ends fb_ctrl_ibuf
+
+* CE and WE input buffer
+* The cycle latch and the data-clock gate close one to two stages after CLK, so CE and WE
+* need less delay than the address and data (L = 0.4 um, 0.17 to 0.42 ns).
+.subckt fb_ctrl_cbuf A Y VDD VSS
+X0 A AB VDD VSS fb_ctrl_inv wn=0.2u wp=0.4u
+X1 AB AD VDD VSS fb_ctrl_inv wn=0.15u wp=0.3u lengthn=0.4u lengthp=0.4u
+X2 AD ADB VDD VSS fb_ctrl_inv wn=0.15u wp=0.3u lengthn=0.4u lengthp=0.4u
+X3 ADB Y VDD VSS fb_ctrl_inv wn=0.3u wp=0.6u
+.ends fb_ctrl_cbuf
 
 * Q latch and pin driver
 * A NOR latch on the dual-rail SA outputs, which are both low outside a read, so Q moves only when one rises.
@@ -133,15 +151,20 @@ Xpc1 PCB PCHB VDD VSS fb_ctrl_inv wn=2u wp=4u
 * clock and control inputs
 Xclk0 CLK CLKB VDD VSS fb_ctrl_inv wn=0.6u wp=1.2u
 Xclk1 CLKB CLKI VDD VSS fb_ctrl_inv wn=1u wp=2u
-Xice CE CEI VDD VSS fb_ctrl_ibuf
-Xiwe WE WEI VDD VSS fb_ctrl_ibuf
+Xice CE CEI VDD VSS fb_ctrl_cbuf
+Xiwe WE WEI VDD VSS fb_ctrl_cbuf
 
 * cycle latch: CYC is CLK gated by CE, and clocks the address and WE flops
-Xcyc CEI CLKI CLKB CYC VDD VSS fb_ctrl_icg wn=1u wp=2u
+Xcyc CEI CLKI CLKB CYC CEL VDD VSS fb_ctrl_icg wn=1u wp=2u
+
+* write enable, sampled once
+* The data-clock gate's latch is the only place where WE is sampled. The WE flop takes that
+* latch's held output, not the pin, so the data flops and the timing core always see the same
+* write, and a late WE edge cannot give a cycle with this cycle's data clock and the next one's WE.
 Xwen0 CEI WEI CEWEB VDD VSS fb_ctrl_nand2
 Xwen1 CEWEB CEWE VDD VSS fb_ctrl_inv
-Xgckd CEWE CLKI CLKB GCKD VDD VSS fb_ctrl_icg wn=1.5u wp=3u
-Xwe WEI CYC WEQ VDD VSS fb_ctrl_dff
+Xgckd CEWE CLKI CLKB GCKD WEL VDD VSS fb_ctrl_icg wn=1.5u wp=3u
+Xwe WEL CYC WEQ VDD VSS fb_ctrl_dff
 
 * self-timed cycle
 Xtim CYC WEQ RBL RWL WLEN WEN SAE PCHB VDD VSS fb_ctrl_timing

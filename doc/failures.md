@@ -62,3 +62,30 @@ so the bitline is nearly at VSS when SAE rises (split 931 to 1072 mV over the co
 budget` on commit 566e417). Reads are correct and the write pulse is long, but the read
 energy and access time are higher than they need to be. A shorter SAE path is the next step
 for the read path.
+
+## Preset names lost on the extracted array
+The first pattern run on the extracted array stopped at once with an `.ic` syntax error: the
+extracted fb_array is flat, so a cell's storage node `xr5c3/q` is the net `xr5c3_q` there, and
+signoff does not rename `.ic` nodes below an instance of a block it does not list (flare_bank).
+The generator now writes the flat names (`xdut.xarr.xr5c3_q`), and every bench that presets the
+array counts the storage nodes at their preset level before the first access (`preset_held`),
+with an own row requiring all 512.
+
+## Split bench took minutes a sample on the extracted array
+With the whole extracted array in the split bench (about 2,300 devices and 5,500 coupling
+capacitors) the default sparse solver spent over four minutes of CPU in the operating point
+alone. KLU brought a sample at ss, -40 C to about 50 s. The bench now also stops at 4.5 ns
+instead of 6 ns, since nothing is measured after the sense amplifiers have resolved.
+
+## Write-slack samples lost their preset at ss, -40 C
+In 9 of 30 mismatch samples every operating-point method failed, and ngspice fell back to a
+transient operating point, which drops the `.ic` preset. The target cell then started out
+already written, so the write proved nothing. A shunt of 1e12 ohm on every node
+(`rshunt`, 1 pA per volt, far below any device current in the write) lets the operating point
+converge in all 60 samples, and the bench checks that its preset held; a lost preset gives a
+clearly negative slack.
+
+## Whole-macro operating point
+With plain Newton iterations first, the operating point of the preset macro spent about half
+of its time failing before gmin stepping started. `.option noopiter` goes to gmin stepping
+directly and halved it (28 s to 13 s at tt on the extracted array, measured on the active deck).
