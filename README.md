@@ -23,9 +23,9 @@ amplifiers. The timing therefore follows the cell current over process, supply a
 +---+-------------+---------+-----------+-------------+                 |
     | AL[3:0]     | WLEN    | PCHB      | WEN, DL[15:0]                  |
 +---v-------------v--+ WL  +v-----------v-----------------------------+  |
-| fb_rowdec          |====>| fb_array: 16 x 16 fb_bitcell              |  |
-| 2+2 predecode,     |     | fb_replica: 16 hard-wired cells, RBL -----+--+
-| NAND2 + INV driver |RWL=>| fb_precharge x16, fb_wdrv x16             |
+| fb_rowdec          |====>| fb_array (drawn): 16 x 16 fb_bitcell      |  |
+| 2+2 predecode,     |     | and fb_replica, 16 hard-wired cells, RBL -+--+
+| NAND2 + INV driver |RWL=>| fb_precharge, fb_wdrv, fb_sa x17 (RBL too)|
 +--------------------+     +-------------------+-----------------------+
                                                | BL/BLB x16     SAE
                                         +------v------+
@@ -88,13 +88,16 @@ discharged when SAE rises; doc/error_budget.md explains why and what comes next.
 ## Running it
 
 ```
- make            # main job: checkerboard pattern at tt, prints every word read back
- make test       # tests: pytest, then signoff run on signoff/flare_bank.toml, then signoff/pending
+ make            # main job: draws the array, then the checkerboard pattern at tt on the extracted array
+ make test       # tests: pytest, then signoff run on both configurations, then signoff/pending
 ```
 
 The project needs the sign-off command `signoff` (installed on the design machines and in CI),
-ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with numpy and pytest
-(`.ci/run` installs the last two). Only a last line of SIGNOFF PASS from `signoff run` is signed
+ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`,
+default /opt/eda/bin/python3) for the layout script, and Python 3 with numpy and pytest
+(`.ci/run` installs the last two). The decks name the kit's standard cells without including
+them; signoff supplies them from the kit under `$PDK_ROOT`. `make crossings` and `make budget`
+are recorded runs outside CI (doc/corner_crossings.md, doc/error_budget.md). Only a last line of SIGNOFF PASS from `signoff run` is signed
 off. Until then every unmet row and every part not built stands in `signoff/pending`, which
 `make test` prints.
 
@@ -103,7 +106,7 @@ off. Until then every unmet row and every part not built stands in `signoff/pend
 | port | direction | meaning |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, shared by array and periphery |
-| CLK | in | 50 MHz; inputs are sampled at its rising edge |
+| CLK | in | 50 MHz; inputs are sampled at its rising edge (setup at most 1.0 ns, hold at most 0 ns at the pins) |
 | CE | in | 1 starts an access in this cycle, 0 leaves the macro idle |
 | WE | in | 1 writes D into word A, 0 reads word A onto Q |
 | A3..A0 | in | word address |
@@ -112,8 +115,11 @@ off. Until then every unmet row and every part not built stands in `signoff/pend
 
 ## Cycle
 
-CLK rises and the input flops take CE and WE. The address flops are clocked by CYC, which is
-CLK gated by CE, and the data flops by CLK gated by CE and WE, so idle cycles clock nothing.
+CLK rises and the clock gates close on CE and on CE and WE. The address flops are clocked by
+CYC, which is CLK gated by CE, and the data flops by CLK gated by CE and WE, so idle cycles clock
+nothing. WE is sampled once, by the data-clock gate's latch; the WE flop takes that latch's held
+output. The input buffers carry two long-channel stages, so an input edge reaches the flops and
+gates later than the clock at every corner, which keeps the hold at the pins negative.
 CYC turns precharge off at once and, after a delay that covers the address flops and the
 predecoder, raises WLEN, one wordline and RWL. The replica cells pull RBL down; the detector
 sets the done latch, which ends WLEN and, in a read only, raises SAE. The sense amplifiers
@@ -129,31 +135,66 @@ separate one-shot on the clock edge is used.
 | path | content |
 |---|---|
 | spice/ | one block a file: fb_bitcell, fb_array, fb_replica, fb_rowdec, fb_precharge, fb_wdrv, fb_sa, fb_ctrl, and the top level flare_bank |
-| benches/ | ngspice testbenches; the whole-macro decks are written by `benches/gen_decks.py` |
+| layout/ | `fb_array.py`, the klayout.db script that draws the cell and tiles the array (GDS into build/gds/), and `plot.py` for the two PNGs in doc/ |
+| benches/ | ngspice testbenches; the decks that hold the array are written by `benches/gen_decks.py`; `crossings.py` runs the corner crossings |
 | tools/margin.py | butterfly-curve margin extractor used by the SNM bench |
 | tests/ | pytest tests; `tests/cases/` holds the inputs the project writes |
-| signoff/ | `flare_bank.toml` (benches, cells, own rows), the locked limits, and `pending` |
-| doc/ | error budget, design review findings, design failures |
+| signoff/ | `flare_bank.toml` (the macro: benches, cells, own rows, the circuit fault), `flare_bank_array.toml` (the drawn array: DRC, LVS, array standby, the layout fault), the locked limits, and `pending` |
+| tests/faults/ | the planted faults, each a patch whose first lines say it is a deliberate test bug |
+| doc/ | error budget, design review findings, design failures, corner crossings, layout pictures |
+
+## Layout
+
+`layout/fb_array.py` draws the cell under the kit's ordinary logic rules and tiles the array.
+Each half of the cell is one vertical strip, with the pull-down and access devices in line and
+the pull-up beside them in a central n-well; the six devices are mirror images about the cell's
+centre line and share the same poly lines. Only the cross-coupling wires are not mirrored,
+because two wires that swap sides must cross once: Q crosses in Metal1 and the other gate runs
+under it in poly. The cell is 4.40 x 1.38 um (6.07 um2). Odd rows are flipped in y and odd
+columns in x, so bitline and VSS contacts are shared across cell edges. Wordlines run in poly
+and are contacted at the decoder edge; bitlines, VDD and VSS run in Metal2. A tap row at the top
+and bottom of the array holds the well and substrate ties.
+
+The replica column sits past column 15, where the wordlines stop. Its BLB-side track is tied to
+VDD, rows 0 to 3 are the active replica cells and the rest are idle. RWL enters at the decoder
+edge in Metal3 along the lower tap row and climbs the replica column in Metal2, so it crosses the
+array like a wordline. The GDS is built into build/gds/ by `make gds` and never committed.
+
+![cell](doc/fb_bitcell.png)
+
+![array](doc/fb_array.png)
 
 ## Testbenches
 
-Whole-macro benches preset every cell with `.ic` to the inverse of what they will write, give
-one CE-low clock edge first, launch the inputs from kit flip-flops (sg13g2_dfrbp_1) on the
-bench clock, and load each Q with a kit flip-flop input and 5 fF. The clock comes through a kit
-buffer. The macro has its own supply source, so the current figures exclude the bench cells.
+Whole-macro benches simulate the extracted array with the schematic periphery. They preset every
+cell with `.ic` to the inverse of what they will write, count the storage nodes that sit at
+their preset just before the first access (`preset_held`, which must be 512), and give one
+CE-low clock edge first. That edge clocks none of the gated flops, so the flops' starting
+guesses stand until the first active edge. The clock and every input come from kit buffers fed
+by timed sources; each input changes half a period before the edge that takes it, clear of
+setup and hold, which have their own bench. Each Q is loaded by the D input stage of a kit flop
+(sg13g2_dfrbp_1, its three input devices as the kit draws them) and 5 fF. The macro has its own
+supply source, so the current figures exclude the bench cells.
 
 | bench | circuit | figures |
 |---|---|---|
-| pattern | whole macro: 16 checkerboard writes then 16 reads | bits_correct, rbl_drop_at_wlen_mv, each word read |
-| unique | whole macro: 16 writes of data unique to each address, 16 reads | bits_correct |
-| access | whole macro: word 15 and word 0 of opposite data, read 0 then 15, for data 0 and 1 | t_access_ns (slowest Q bit) |
+| pattern | whole macro: 16 checkerboard writes then 16 reads | bits_correct, rbl_drop_at_wlen_mv, preset_held, each word read |
+| unique | whole macro: 16 writes of data unique to each address, 16 reads | bits_correct, preset_held |
+| access | whole macro: word 15 and word 0 of opposite data, read 0, then 15, then 0 | t_access_ns (slowest Q bit, both edges), sae_q_margin_ns |
+| standby | whole macro after four writes; CLK stopped low, then one read and CLK held high | i_standby_ua (the worse), standby_read_ok |
+| active | whole macro, alternating writes and reads, two idle cycles | i_active_ua, wordline pulses a cycle, Q hold, sa_write_max_mv |
+| split | the whole extracted array with the replica column, every column's periphery, the real timing core, decoder and drivers; reads columns 15 and 14 against 15 cells of the opposite data | bl_split_mv, sa_resolved, V_det, t_drv, droop_at_sae_mv |
+| write_slack | one column of schematic cells with the real write path and replica timing, the other columns as loads | write_slack_ps, pulse and flip times |
+| setup_hold | fb_ctrl, fb_rowdec, the replica column and one column; bisection on CE, WE, A0 and D0, both edges, and a write just after a read | setup_ns, hold_ns (hold positive means the input must stay after CLK) |
 | snm | fb_bitcell, two half-cell curves, then tools/margin.py | read_snm_mv (smaller lobe) and both lobes |
 | wm | fb_bitcell, each bitline swept down in turn | write_margin_mv (smaller direction) and both |
-| offset | fb_sa with 20 fF bitlines, real SAE driver, Q latch loads; bisection | sa_offset_mv |
-| split | two far columns, replica column, real timing core, decoder and drivers with full loads | bl_split_mv, sa_resolved, V_det, t_drv |
-| standby | whole macro after four writes; CLK stopped low, then high | i_standby_ua (the worse) |
-| active | whole macro, alternating writes and reads, two idle cycles | i_active_ua, wordline pulses a cycle, Q hold |
-| budget | single cells, leaking cells, a swept column and RBL | I_cell, I_rep, I_leak15, C_BL, C_RBL |
+| offset | fb_sa with 20 fF bitlines, SAE from fb_ctrl_timing's driver stages, Q latch loads; bisection | sa_offset_mv |
+| budget | single cells, leaking cells, and BL15 and RBL of the extracted array swept down | I_cell, I_rep, I_leak15, C_BL, C_RBL |
+| array_standby | the extracted array alone, bitlines held by their precharge, wordlines low | i_standby_ua, preset_held |
+
+The offset bench holds both bitlines near VDD, at half the error budget's smallest split, which
+is where an offset could decide a read. In today's macro the low bitline is close to VSS when
+SAE rises, so there the split is far larger than any offset.
 
 ## CPU time
 
@@ -182,8 +223,10 @@ they measure, use KLU, and give the operating point starting guesses for the con
 
 ## What is not built yet
 
-The drawn and extracted array, the Python yield model, the SystemVerilog pointer controller
-with its cocotb bench, its reset test, its OpenROAD flow and its co-simulation with the
-transistor bench, the four planted faults, the inverse-pattern make target, the datasheet and
-the per-pixel configuration register are not built. Each stands in `signoff/pending`, as do the
-setup and hold search bench and the write-slack bench of the design review.
+The Python yield model, the SystemVerilog pointer controller with its cocotb bench, its reset
+test, its OpenROAD flow and its co-simulation with the transistor bench, the circuit fault that
+must move a figure of the model, the logic fault, the inverse-pattern make target, the datasheet,
+the energy table by block and the per-pixel configuration register are not built. Each stands in
+`signoff/pending`. The periphery (decoder, precharge, write drivers, sense amplifiers and
+control) is not drawn; it is simulated as schematics with estimated wire loads on PCHB, SAE and
+WEN.

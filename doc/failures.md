@@ -89,3 +89,18 @@ clearly negative slack.
 With plain Newton iterations first, the operating point of the preset macro spent about half
 of its time failing before gmin stepping started. `.option noopiter` goes to gmin stepping
 directly and halved it (28 s to 13 s at tt on the extracted array, measured on the active deck).
+
+## Positive hold at the pins, and WE sampled twice
+The setup and hold bench, run on the first cut's fb_ctrl at ss, 1.08 V, -40 C, found a hold of
++0.264 ns on A0 and D0, +0.236 ns on WE and +0.213 ns for a write whose inputs arrive just after
+a read's edge. The clock reached the flops through about six stages, the data through two, and
+the data-clock gate and the WE flop sampled WE at different times. The address and data buffers
+now have two long-channel stages (L = 0.7 um) and CE and WE two at L = 0.4 um, and the WE flop
+takes the data-clock gate's latched enable. The same bench then gives -0.242 ns.
+
+## Setup and hold bench spent its time in operating points
+Plain Newton did not converge on the bench at ss, -40 C, even with starting guesses and 400
+iterations, and gmin stepping cost about 20 s a run over eight runs. Each run now starts with
+`uic` from `.ic` values on the control latches and the column, and the input waveforms are
+changed with `alter` instead of a reload. The bench still takes about 21 CPU-minutes a corner,
+the longest of the block benches.
