@@ -8,31 +8,32 @@ cells of the column, integrated over the replica-timed interval:
 
 Here I_rep is one replica cell's current, k the number of active replica cells, V_det the drop
 on RBL at which the detector has switched, and t_drv the delay from the detector to SAE (done
-latch and SAE driver). The table below gives this design's numbers, all from the schematic
-with no mismatch, at each corner of the specification.
+latch and SAE driver). The table below gives this design's numbers with no mismatch, at each
+corner of the specification. The currents come from single schematic cells; the capacitances,
+the timing and the split come from the extracted array with schematic periphery.
 
 ## Block figures
 
 | corner | I_cell (uA) | I_rep (uA) | I_leak15 (nA) | C_BL (fF) | C_RBL (fF) | V_det (mV) | t_rbl (ps) | t_drv (ps) | WL to SAE (ps) | split (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v20_27C | 74.48 | 74.48 | 0.085 | 24.33 | 24.33 | 888 | 119 | 296 | 422 | 1066 |
-| ss_1v08_m40C | 40.63 | 40.63 | 0.0005 | 23.68 | 23.68 | 889 | 212 | 460 | 677 | 991 |
-| ff_1v32_105C | 105.76 | 105.84 | 15.99 | 24.36 | 24.37 | 855 | 77 | 220 | 304 | 1072 |
-| sf_1v08_m40C | 46.00 | 46.00 | 0.001 | 24.41 | 24.41 | 804 | 164 | 366 | 535 | 931 |
-| fs_1v08_105C | 56.15 | 56.16 | 6.04 | 23.56 | 23.56 | 832 | 150 | 379 | 538 | 963 |
+| tt_1v20_27C | 74.48 | 74.48 | 0.085 | 24.02 | 24.02 | 891 | 117 | 295 | 426 | 1062 |
+| ss_1v08_m40C | 40.63 | 40.63 | 0.0005 | 23.31 | 23.31 | 890 | 208 | 458 | 682 | 985 |
+| ff_1v32_105C | 105.76 | 105.84 | 15.99 | 24.11 | 24.11 | 859 | 76 | 220 | 309 | 1074 |
+| sf_1v08_m40C | 46.00 | 46.00 | 0.001 | 24.06 | 24.06 | 808 | 162 | 364 | 538 | 932 |
+| fs_1v08_105C | 56.15 | 56.16 | 6.04 | 23.22 | 23.22 | 836 | 147 | 379 | 545 | 958 |
 
-Every column comes from `make budget` on commit 566e417, which runs the budget and split
-benches in one `signoff sim signoff/flare_bank.toml budget split --corner CORNERS --samples 0`
-(the split deck is the one of CI's run of fe65c31). The budget bench gives the first six
-columns: it holds one cell or one active replica cell on a bitline at VDD for the currents,
-puts fifteen unselected cells with the opposite data on a bitline at VDD for the leakage, and
-sweeps a complete column (16 cells, precharge, write driver, open sense amplifier, 6 fF of
-estimated wire) and the replica bitline from VDD down 200 mV for the capacitances (charge
-over swing). The split bench gives the last five: V_det is VDD less RBL when the
-detector output crosses VDD/2, t_rbl runs from RWL to the detector output, and t_drv from the
-detector output to SAE, all at 50% points. The split is the smaller of the two far columns.
+Every column comes from `make budget` on commit 24560b9, which runs the budget and split
+benches in one `signoff sim signoff/flare_bank.toml budget split --corner CORNERS --samples 0`.
+The budget bench gives the first six columns: it holds one cell or one active replica cell on a
+bitline at VDD for the currents, puts fifteen unselected cells with the opposite data on a
+bitline at VDD for the leakage, and sweeps BL15 and RBL of the extracted array, each with its
+own precharge, write driver and open sense amplifier, from VDD down 200 mV for the
+capacitances (charge over swing). The split bench gives the last five: V_det is VDD less RBL
+when the detector output crosses VDD/2, t_rbl runs from RWL to the detector output, and t_drv
+from the detector output to SAE, all at 50% points. The split is the smaller of the two far
+columns. Extraction lowered C_BL by about 0.3 fF against the schematic's 6 fF wire estimate.
 
-C_RBL matches C_BL within 0.05% at every corner, because RBL carries the same sixteen access
+C_RBL matches C_BL within 0.001% at every corner, because RBL carries the same sixteen access
 junctions, the same precharge block, a dummy write driver and a dummy sense amplifier.
 
 ## Shares against the budget
@@ -43,8 +44,17 @@ junctions, the same precharge block, a dummy write driver and a dummy sense ampl
 | leakage of 15 cells, 105 C | at most 5% of the nominal split | I_leak15 / I_cell is 0.015% at ff and 0.011% at fs |
 | replica timing spread, 3 sigma | at most 20% of the nominal split | not measured apart yet; t_rbl has a sigma of 5.6 ps at ss (mean 212 ps) and 4.4 ps at sf (mean 164 ps), read from the split logs of CI's run of commit fe65c31 |
 | cell current spread, 3 sigma | at most 35% of the nominal split | not measured apart yet; with the bitline nearly at VSS at sense enable, the split's own sigma is 17 mV at ss and 30 mV at sf (same logs) |
-| nominal split at the worst corner | at least 180 mV | 930 mV at sf_1v08_m40C |
+| sense-amplifier coupling (high bitline droop at SAE) | at most 10% of the nominal split | 6.2 to 8.5% of the low bitline's swing (66 to 100 mV at SAE, largest at ff; same `make budget` run) |
+| nominal split at the worst corner | at least 180 mV | 932 mV at sf_1v08_m40C |
 | smallest split under mismatch, over offset sigma | at least 5 (about 7 planned) | 835 mV over 6.59 mV, 127 (150 samples, CI's signoff run of commit fe65c31) |
+
+The coupling share was added after the first cut. While SAE is low the isolation devices
+connect both bitlines to the latch, and the latch pair's NMOS (4 x 0.4 um, on with its gate
+high) couples the high side through its channel to the falling side and the tail node. The high
+bitline then follows the low one by 6 to 9% of its swing. It is a loss of gain, not an offset,
+so it scales with the split: at the budget's 180 mV it would take 11 to 15 mV. Nothing is added
+while SAE rises (`droop_during_sae_mv` is 0 at every corner), so the tail does not turn on
+before the isolation is off. The split bench prints the droop at SAE and the share.
 
 ## Where the first cut stands
 
