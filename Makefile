@@ -23,6 +23,8 @@ pattern: decks gds
 
 decks:
 	$(PYTHON) benches/gen_decks.py
+	$(PYTHON) benches/gen_setup_hold.py
+	$(PYTHON) benches/gen_write_slack.py
 
 # the whole-macro decks are generated; a committed deck that differs from its generator fails
 check-decks: decks
