@@ -2,7 +2,7 @@
 """Writes benches/setup_hold.sp: 17 setup and hold searches side by side on their own clock edges."""
 import pathlib
 import sys
-STEPS = int(sys.argv[1]) if len(sys.argv) > 1 else 6
+STEPS = int(sys.argv[1]) if len(sys.argv) > 1 else 4
 TSTOP = 108
 P = 3.2
 rises = [2, 8, 14, 20, 26] + [round(32 + P * k, 1) for k in range(24)]
@@ -23,10 +23,12 @@ tc, ec = group("c", "ce", 22)
 tests += ta + td + tw + tc
 N = len(tests)
 idx = {t[0]: i for i, t in enumerate(tests)}
-GOOD = {"s": -1.2, "h": 0.6}
-BAD = {"s": 0.6, "h": -1.2}
-def good(i): return 0.8 if i == 0 else GOOD[tests[i][2]]
-def bad(i): return -1.2 if i == 0 else BAD[tests[i][2]]
+# Search ends in ns from the CLK edge, about 0.4 ns outside the figures found at ss and ff at both
+# temperatures with wider ends, so that four bisection steps give 62 to 81 ps.
+GOOD = {"s": -1.0, "h": 0.3}
+BAD = {"s": 0.0, "h": -0.9}
+def good(i): return 0.3 if i == 0 else GOOD[tests[i][2]]
+def bad(i): return -1.0 if i == 0 else BAD[tests[i][2]]
 
 def pattern(e, prefix):
     i_sr, i_sf, i_hr, i_hf = (idx[prefix + "_" + s] for s in ("sr", "sf", "hr", "hf"))
