@@ -52,6 +52,21 @@ def storage_node(word, bit, side, array="xdut.xarr"):
     return f"{array}.xr{word}c{bit}_{side}"
 
 
+def storage_saves(array="xdut.xarr"):
+    return [f"v({storage_node(w, b, s, array)})" for w in range(WORDS) for b in range(WIDTH) for s in ("q", "qb")]
+
+
+def preset_ic(preset, array="xdut.xarr"):
+    """.ic lines that set every cell's two storage nodes to preset[word]'s bit."""
+    lines = []
+    for word in range(WORDS):
+        for bit in range(WIDTH):
+            q = (preset[word] >> bit) & 1
+            lines.append(f".ic v({storage_node(word, bit, 'q', array)})={'{vdd}' if q else 0} "
+                         f"v({storage_node(word, bit, 'qb', array)})={0 if q else '{vdd}'}")
+    return lines
+
+
 def preset_check(preset, check_at, array="xdut.xarr"):
     """Count the storage nodes that still sit at their preset level just before the first access.
     A preset on a node name that does not exist only draws a warning, so this count is what shows it took."""
@@ -121,11 +136,7 @@ def deck(title, cycles, preset, tail, extra_save=(), stop=None, hold_last=False,
             "+ " + " ".join(f"Q{i}" for i in range(WIDTH - 1, -1, -1)) + " VDD 0 flare_bank",
             ""] + list(probes) + ["",
             "* array preset to the inverse of what the bench writes, so every write must flip its cells"]
-    for word in range(WORDS):
-        for bit in range(WIDTH):
-            q = (preset[word] >> bit) & 1
-            out.append(f".ic v({storage_node(word, bit, 'q')})={'{vdd}' if q else 0} "
-                       f"v({storage_node(word, bit, 'qb')})={0 if q else '{vdd}'}")
+    out += preset_ic(preset)
     # Start the macro's own latches from a chosen side; without it the operating point falls back
     # to gmin stepping over the whole macro, which costs minutes.
     out += ["",
@@ -137,7 +148,7 @@ def deck(title, cycles, preset, tail, extra_save=(), stop=None, hold_last=False,
     for bit in range(WIDTH):
         out.append(f".nodeset v(xdut.xctrl.xq{bit}.out)=0 v(xdut.xctrl.xq{bit}.outb)={{vdd}}")
     saves = ["v(CLK)"] + [f"v(Q{i})" for i in range(WIDTH)] + list(extra_save)
-    saves += [f"v({storage_node(w, b, s)})" for w in range(WORDS) for b in range(WIDTH) for s in ("q", "qb")]
+    saves += storage_saves()
     out += ["",
             *[".save " + " ".join(saves[i:i + 16]) for i in range(0, len(saves), 16)],
             "* KLU: the whole macro's matrix solves several times faster than with the default solver",
@@ -419,16 +430,12 @@ def split():
             "",
             "* every cell preset: the read row, and 15 cells of the opposite data in the read columns",
             "* A preset on every cell also keeps the operating point away from symmetric cells."]
-    for word in range(WORDS):
-        for bit in range(WIDTH):
-            q = (preset[word] >> bit) & 1
-            out.append(f".ic v({storage_node(word, bit, 'q', 'xarr')})={'{vdd}' if q else 0} "
-                       f"v({storage_node(word, bit, 'qb', 'xarr')})={0 if q else '{vdd}'}")
+    out += preset_ic(preset, "xarr")
     out += [".nodeset v(xq14.out)=0 v(xq14.outb)={vdd} v(xq15.out)=0 v(xq15.outb)={vdd}",
             ""]
     saves = ["v(CYC) v(SAE) v(RWL) v(xtim.det) v(BL15) v(BLB15) v(BL14) v(BLB14)",
              "v(SQ15) v(SQB15) v(SQ14) v(SQB14) v(RBL) v(WL0)"]
-    nodes = [f"v({storage_node(w, b, s, 'xarr')})" for w in range(WORDS) for b in range(WIDTH) for s in ("q", "qb")]
+    nodes = storage_saves("xarr")
     saves += [" ".join(nodes[i:i + 16]) for i in range(0, len(nodes), 16)]
     out += [".save " + line for line in saves]
     out += [".option klu method=gear noopiter",
@@ -533,11 +540,7 @@ def budget():
             "Xrpre RBLS VDD VDD VDD fb_precharge",
             "Xrwd RBLS VDD 0 0 VDD 0 fb_wdrv",
             "Xrsa RBLS VDD 0 RSQ RSQB VDD 0 fb_sa"]
-    for word in range(WORDS):
-        for bit in range(WIDTH):
-            q = (preset[word] >> bit) & 1
-            out.append(f".ic v({storage_node(word, bit, 'q', 'xarr')})={'{vdd}' if q else 0} "
-                       f"v({storage_node(word, bit, 'qb', 'xarr')})={0 if q else '{vdd}'}")
+    out += preset_ic(preset, "xarr")
     out += ["",
             ".save i(VBLC) i(VRBLC) i(VBLBL) i(VSW) i(VRSW)",
             ".option klu method=gear noopiter",
@@ -568,13 +571,8 @@ def array_standby():
            "* precharge on every bitline pair and on RBL; RBL's second side is a dummy node"]
     out += [f"XPC{c} BL{c} BLB{c} PCHB VDDP fb_precharge" for c in range(WIDTH)]
     out += ["XPCR RBL RBLD PCHB VDDP fb_precharge", "", "* checkerboard preset"]
-    for word in range(WORDS):
-        for bit in range(WIDTH):
-            q = (preset[word] >> bit) & 1
-            out.append(f".ic v({storage_node(word, bit, 'q', 'xarr')})={'{vdd}' if q else 0} "
-                       f"v({storage_node(word, bit, 'qb', 'xarr')})={0 if q else '{vdd}'}")
-    nodes = ["i(vdda) v(vdda)"] + [f"v({storage_node(w, b, s, 'xarr')})"
-                                   for w in range(WORDS) for b in range(WIDTH) for s in ("q", "qb")]
+    out += preset_ic(preset, "xarr")
+    nodes = ["i(vdda) v(vdda)"] + storage_saves("xarr")
     out += [""] + [".save " + " ".join(nodes[i:i + 16]) for i in range(0, len(nodes), 16)]
     out += ["",
             ".control",
