@@ -15,6 +15,7 @@ all: gds pattern
 GDS := build/gds/fb_array.gds
 gds: $(GDS)
 $(GDS): layout/fb_array.py
+	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/fb_array.py $@
 
 # main job: checkerboard pattern at the typical corner, with every word read back
