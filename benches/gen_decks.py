@@ -438,7 +438,9 @@ def split():
     nodes = storage_saves("xarr")
     saves += [" ".join(nodes[i:i + 16]) for i in range(0, len(nodes), 16)]
     out += [".save " + line for line in saves]
-    out += [".option klu method=gear noopiter",
+    # rshunt: with mismatch the operating point of some samples sat in gmin stepping for minutes;
+    # 1 pA per volt on every node is nothing against the cell currents
+    out += [".option klu method=gear noopiter rshunt=1e12",
             "",
             ".control",
             "set num_threads=1",

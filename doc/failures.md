@@ -104,3 +104,9 @@ iterations, and gmin stepping cost about 20 s a run over eight runs. Each run no
 `uic` from `.ic` values on the control latches and the column, and the input waveforms are
 changed with `alter` instead of a reload. The bench still takes about 21 CPU-minutes a corner,
 the longest of the block benches.
+
+## Split samples stuck in the operating point
+In the first CI run with the extracted array, some mismatch samples of the split bench at tt
+spent over three minutes in gmin stepping (sample 3 had not left it when the run was
+stopped), where the nominal run takes about 5 s. A shunt of 1e12 ohm on every node (`rshunt`)
+brought sample 3's operating point to 11 s; 1 pA per volt is nothing against the cell currents.
