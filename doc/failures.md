@@ -110,3 +110,19 @@ In the first CI run with the extracted array, some mismatch samples of the split
 spent over three minutes in gmin stepping (sample 3 had not left it when the run was
 stopped), where the nominal run takes about 5 s. A shunt of 1e12 ohm on every node (`rshunt`)
 brought sample 3's operating point to 11 s; 1 pA per volt is nothing against the cell currents.
+It did not cure the bench. In the next clean-clone run the split samples still took 83 s on
+average and up to 292 s, against about 40 s for a nominal run, almost all of the excess in the
+operating point of samples at ss and sf, -40 C, and the bench alone took 208 of the run's CPU
+minutes. Tried on single slow samples by hand, without a fix: skipping gmin stepping for source
+stepping (faster on some samples, failed outright on sf sample 1 after two minutes), starting
+guesses on every bitline, sense-amplifier node and wordline (31 s instead of 11 s on one sample,
+3.3 minutes on another), and `uic` (the transient cannot start from the preset alone). This is
+the largest open item of CI's CPU time.
+
+## Pattern bench stopped at ss, -40 C on the Q load
+In the clean-clone run the pattern bench at ss, -40 C stopped at 402 ns with "timestep too
+small" on the internal node of a Q load. The load had been cut down to the kit flop's D input
+stage, whose output node then carried only two drain junctions. A 1 fF capacitor now stands for
+the three other drains and the wire of that net, and the whole-macro decks carry the same
+1e12 ohm shunt as the split bench. In the same run ten split samples passed the bench's
+5-minute limit in their operating points; the limit is now 15 minutes.
