@@ -35,52 +35,60 @@ amplifiers. The timing therefore follows the cell current over process, supply a
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with estimated wire loads);
-nothing is drawn or extracted yet. The table is signoff's own `spec/table.md`, copied unchanged
-from the whole `signoff run signoff/flare_bank.toml` of commit fe65c31, as run by `.ci/run` on a
-clean clone. "Where" gives the corner of the worst value, and the sample where mismatch was drawn.
-The rows without a figure belong to parts that are not built yet (see `signoff/pending`); the
-last ten rows are the project's own, from the design review.
+fb_array is drawn (see Layout) and passes the kit's DRC and LVS; every bench that holds the
+array simulates its extracted netlist (capacitance only) with the periphery as schematics. The
+"From" column says which. The table is signoff's own `spec/table.md` from `.ci/run` on a clean
+clone of commit 2556b03, with that column added and the controller and model rows, which are
+not built, left out. That run ended SIGNOFF FAIL for two reasons, both mended in the commit that
+followed: the pattern bench at ss, -40 C stopped at 402 ns ("timestep too small" on the internal
+node of a Q load, which had lost the capacitance of its net), and 10 of the 150 split samples
+passed the bench's 5-minute limit in their operating points. The figures of those rows that
+did come out are given in the Status column. The run of the mended commit had not finished
+when this was written.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| 16 checkerboard writes then 16 reads at 50 MHz, typical corner: bits read back correctly | at least 256 | 256 | bits | tt_1v20_27C | 256 | 256 | met on the schematic |
-| 16 checkerboard writes then 16 reads at 50 MHz, every corner: bits read back correctly | at least 256 | 256 | bits | tt_1v20_27C | 256 | 256 | met on the schematic |
-| read access, clock edge to data out, at 1.08 V and both ends of the temperature range | at most 5 | 2.9314 | ns | ss_1v08_m40C temp=105 vdd=1.08 | 1.7783 | 2.9314 | met on the schematic |
-| read static noise margin at 1.08 V, mean of 50 mismatch samples | at least 40 | 151.36 | mV | ff_1v32_105C vdd=1.08, mean of 50 samples | 151.36 | 246.46 | met on the schematic |
-| read static noise margin at 1.08 V, sigma of 50 mismatch samples | at most 125 | 7.9227 | mV | ff_1v32_105C vdd=1.08, sigma of 50 samples | 7.5935 | 7.9227 | met on the schematic |
-| write margin at 1.08 V (highest bitline voltage that still flips the cell), mean of 50 samples | at least 150 | 290.61 | mV | sf_1v08_m40C vdd=1.08, mean of 50 samples | 290.61 | 445.43 | met on the schematic |
-| write margin at 1.08 V, sigma of 50 mismatch samples | at most 232 | 17.342 | mV | ss_1v08_m40C vdd=1.08, sigma of 50 samples | 16.472 | 17.342 | met on the schematic |
-| replica-timed bitline split at sense enable, smallest over cell, replica and sense-amplifier mismatch | at least 0 | 835.23 | mV | sf_1v08_m40C sample 21 | 835.23 | 1087.8 | met on the schematic |
-| sense-amplifier input offset, sigma of 30 mismatch samples | at most 216 | 6.5934 | mV | ff_1v32_105C, sigma of 30 samples | 4.5124 | 6.5934 | met on the schematic |
-| standby current, clock stopped, fast corner, 1.32 V, 105 C | at most 30 | 2.5819 | uA | ff_1v32_105C | 2.5819 | 2.5819 | met on the schematic |
-| active current at 50 MHz, alternating read and write, typical corner, 1.2 V, 27 C | at most 100 | 78.971 | uA | tt_1v20_27C | 78.971 | 78.971 | met on the schematic |
-| model against transistors: bitline split at sense enable, absolute error | at most 10 |  | % |  |  |  | not measured |
-| model-predicted macro yield, slow corner, 1.08 V, 105 C | at least 99.9 |  | % |  |  |  | not measured (stretch) |
-| self-checking cocotb bench of the pointer controller around a functional SRAM model: failed tests | at most 0 |  | tests |  |  |  | not measured |
-| Icarus reset test of the pointer controller: outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
-| pointer controller after the stock OpenROAD flow: setup slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| pointer controller after the stock OpenROAD flow: hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| pointer controller after the stock OpenROAD flow: routing violations | at most 0 |  | violations |  |  |  | not measured |
-| drawn 16x16 array with its replica column: area | no limit |  | um2 |  |  |  | not measured (stretch) |
-| pointer controller after the stock OpenROAD flow: core area | no limit |  | um2 |  |  |  | not measured (stretch) |
-| 16 writes of data unique to each address ({~A, A, ~A, A}) then 16 reads: bits read back correctly | at least 256 | 256 | bits | tt_1v20_27C | 256 | 256 | met on the schematic |
-| RBL below VDD at the start of any wordline pulse in the pattern run | at most 50 | 0 | mV | tt_1v20_27C | 0 | 0 | met on the schematic |
-| Q bits that move during a write or an idle cycle | at most 0 | 0 | bits | tt_1v20_27C | 0 | 0 | met on the schematic |
-| wordline pulses in each active cycle, fewest | at least 1 | 1 | pulses | tt_1v20_27C | 1 | 1 | met on the schematic |
-| wordline pulses in each active cycle, most | at most 1 | 1 | pulses | tt_1v20_27C | 1 | 1 | met on the schematic |
-| wordline pulses in idle cycles | at most 0 | 0 | pulses | tt_1v20_27C | 0 | 0 | met on the schematic |
-| wordlines above VDD/2 at the same time | at most 1 | 1 | wordlines | tt_1v20_27C | 1 | 1 | met on the schematic |
-| sense-amplifier input offset, mean of 30 mismatch samples | at least -5, at most 5 | -1.0156 | mV | ff_1v32_105C, mean of 30 samples | -1.0156 | 0.034179 | met on the schematic |
-| split bench: both far columns (data 0 and data 1) resolved correctly, in every sample | at least 2 | 2 | reads | tt_1v20_27C sample 1 | 2 | 2 | met on the schematic |
-| SAE fall after the slowest Q bit has moved, in both reads of the access bench | at least 0 | 8.0938 | ns | ss_1v08_m40C temp=105 vdd=1.08 | 8.0938 | 8.8796 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Status | From |
+|---|---|---|---|---|---|---|
+| 16 checkerboard writes then 16 reads at 50 MHz, typical corner: bits read back correctly | at least 256 | 256 | bits | tt_1v20_27C | met | extracted array, schematic periphery |
+| 16 checkerboard writes then 16 reads at 50 MHz, every corner: bits read back correctly | at least 256 | 256 | bits | tt, ff, sf, fs | not measured at ss (the run stopped, see below); 256 at the other four | extracted array, schematic periphery |
+| read access, clock edge to data out, at 1.08 V and both ends of the temperature range | at most 5 | 2.7528 | ns | ss_1v08_m40C temp=105 vdd=1.08 | met | extracted array, schematic periphery |
+| read static noise margin at 1.08 V, mean of 50 mismatch samples | at least 40 | 151.36 | mV | ff_1v32_105C vdd=1.08, mean of 50 samples | met | schematic |
+| read static noise margin at 1.08 V, sigma of 50 mismatch samples | at most 125 | 7.9227 | mV | ff_1v32_105C vdd=1.08, sigma of 50 samples | met | schematic |
+| write margin at 1.08 V (highest bitline voltage that still flips the cell), mean of 50 samples | at least 150 | 290.61 | mV | sf_1v08_m40C vdd=1.08, mean of 50 samples | met | schematic |
+| write margin at 1.08 V, sigma of 50 mismatch samples | at most 232 | 17.342 | mV | ss_1v08_m40C vdd=1.08, sigma of 50 samples | met | schematic |
+| replica-timed bitline split at sense enable, smallest over cell, replica and sense-amplifier mismatch | at least 0 | 863.7 | mV | sf_1v08_m40C sample 4 | not measured: 140 of 150 samples gave 863.7 to 1089.5 mV, 10 ran past the time limit | extracted array, schematic periphery |
+| sense-amplifier input offset, sigma of 30 mismatch samples | at most 216 | 5.8439 | mV | ff_1v32_105C, sigma of 30 samples | met | schematic |
+| standby current, clock stopped, fast corner, 1.32 V, 105 C | at most 30 | 5.0325 | uA | ff_1v32_105C | met | extracted array, schematic periphery |
+| active current at 50 MHz, alternating read and write, typical corner, 1.2 V, 27 C | at most 100 | 80.523 | uA | tt_1v20_27C | met | extracted array, schematic periphery |
+| drawn 16x16 array with its replica column: area | no limit | 1990.6 | um2 | the bounding box of fb_array | measured (stretch) | layout |
+| 16 writes of data unique to each address ({~A, A, ~A, A}) then 16 reads: bits read back correctly | at least 256 | 256 | bits | tt_1v20_27C | met | extracted array, schematic periphery |
+| RBL below VDD at the start of any wordline pulse in the pattern run | at most 50 | 0 | mV | tt, ff, sf, fs | not measured at ss; 0 mV at the other four | extracted array, schematic periphery |
+| Q bits that move during a write or an idle cycle | at most 0 | 0 | bits | tt_1v20_27C | met | extracted array, schematic periphery |
+| wordline pulses in each active cycle, fewest | at least 1 | 1 | pulses | tt_1v20_27C | met | extracted array, schematic periphery |
+| wordline pulses in each active cycle, most | at most 1 | 1 | pulses | tt_1v20_27C | met | extracted array, schematic periphery |
+| wordline pulses in idle cycles | at most 0 | 0 | pulses | tt_1v20_27C | met | extracted array, schematic periphery |
+| wordlines above VDD/2 at the same time | at most 1 | 1 | wordlines | tt_1v20_27C | met | extracted array, schematic periphery |
+| sense-amplifier input offset, mean of 30 mismatch samples | at least -5, at most 5 | -0.8916 | mV | ff_1v32_105C, mean of 30 samples | met | schematic |
+| split bench: both far columns (data 0 and data 1) resolved correctly, in every sample | at least 2 | 2 | reads | 140 samples | not measured: 2 in each of the 140 samples that finished | extracted array, schematic periphery |
+| SAE fall after the slowest Q bit has moved, in both reads of the access bench | at least 0 | 8.2302 | ns | ss_1v08_m40C temp=105 vdd=1.08 | met | extracted array, schematic periphery |
+| pattern bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | all five corners | not measured as a row (the ss run stopped later); 512 at every corner | extracted array, schematic periphery |
+| unique bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | tt_1v20_27C | met | extracted array, schematic periphery |
+| access bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | tt_1v20_27C temp=-40 vdd=1.08 | met | extracted array, schematic periphery |
+| standby bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | ff_1v32_105C | met | extracted array, schematic periphery |
+| active bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | tt_1v20_27C | met | extracted array, schematic periphery |
+| standby bench: the read before CLK stops high has completed (a Q bit read as 1) | at least 1 | 1 | reads | ff_1v32_105C | met | extracted array, schematic periphery |
+| write slack of the tail cell: wordline fall after the flipped storage node crosses VDD/2, every sample of cell and replica mismatch | at least 0 | 537.71 | ps | sf_1v08_m40C sample 18 | met | schematic |
+| write slack without mismatch, the row that the planted write-driver fault is aimed at | at least 0 | 579.54 | ps | sf_1v08_m40C | met | schematic |
+| setup at the pins, worst of CE, WE, A0 and D0 over both edges, at a 10% push-out of the captured output | at most 1 | 0.64599 | ns | ss_1v08_m40C temp=105 | met | schematic |
+| hold at the pins, worst of CE, WE, A0, D0 and a write whose WE, A0 and D0 arrive just after a read's edge; positive means the input must stay after CLK | at most 0 | -0.15844 | ns | ff_1v32_105C temp=-40 | met | schematic |
 
 | figure | value | run |
 |---|---|---|
-| read SNM, mean - 4 sigma (goal, at least 40 mV) | 119.7 mV | same run, worst mean and worst sigma |
+| read SNM, mean - 4 sigma (goal, at least 40 mV) | 119.7 mV | same run |
 | write margin, mean - 4 sigma (goal, at least 150 mV) | 221.2 mV | same run |
-| smallest split over offset sigma (goal, at least 5) | 126.7 | same run |
-| access time at tt, 1.08 V | 2.30 ns at 105 C | same run, `spec/values.csv` |
+| smallest split over offset sigma (goal, at least 5) | not computed (no split row); 863.7 mV over 5.84 mV is 148 | same run's logs |
+| access time at tt, 1.08 V | 2.20 ns at 105 C, 2.18 ns at -40 C | same run, `spec/values.csv` |
+| array standby current, ff, 1.32 V, 105 C, extracted array alone | 0.74 uA (limit 30), 512 storage nodes at their preset | `signoff run signoff/flare_bank_array.toml` on commit feaabb8: DRC 0 errors, LVS match, the layout fault caught, SIGNOFF PASS |
+| sense-amplifier output in writes, sf, 1.32 V, 105 C | 290 mV, against 709 mV for the Q latch | `signoff sim ... active --corner sf_1v08_m40C --at vdd=1.32 --at temp=105`, commit 944ad4e with uncommitted changes |
 
 The split is far above the error budget's nominal 180 mV, because the bitlines are almost fully
 discharged when SAE rises; doc/error_budget.md explains why and what comes next.
@@ -198,28 +206,36 @@ SAE rises, so there the split is far larger than any offset.
 
 ## CPU time
 
-The CPU minutes of each bench in the same CI run, on 8 cores with every run single-threaded.
-The whole `.ci/run` took 45 minutes of wall time, inside CI's 120 but above the 30 we aim at.
-The critical path is the pattern bench at ss (about 18 minutes) and the unique bench, which
-signoff starts last.
+The CPU minutes of each bench in the clean-clone run of commit 2556b03, on 8 cores with every
+run single-threaded, taken as each run's wall time (from its deck's creation to its log's last
+write). The whole `.ci/run` took 73 minutes of wall time and 497 CPU-minutes, inside CI's 120
+but far above the 45 minutes asked for once the array is extracted (aim: 30).
 
 | bench | runs | CPU minutes | longest run (s) |
 |---|---|---|---|
-| pattern | 5 | 82 | 1051 |
-| unique | 1 | 15 | 950 |
-| access | 10 | 56 | 445 |
-| active | 5 | 28 | 365 |
-| standby | 1 | 3 | 211 |
-| split | 150 | 54 | 91 |
-| offset | 150 | 23 | 13 |
-| snm | 250 | 2 | 1 |
-| wm | 250 | 3 | 2 |
-| total | | 266 | |
+| split | 150 | 208 | 292 (the 10 runs stopped at the time limit are not counted) |
+| pattern | 5 | 69 | 978 |
+| setup_hold | 4 | 61 | 1062 |
+| access | 10 | 38 | 317 |
+| active | 5 | 22 | 301 |
+| write_slack | 62 | 22 | 46 |
+| offset | 150 | 17 | 10 |
+| unique | 1 | 12 | 693 |
+| wm | 250 | 4 | 1 |
+| standby | 1 | 4 | 224 |
+| snm | 250 | 3 | 1 |
+| total | | 460 | |
 
-Before the long benches were written, one short run of the whole macro at ss, -40 C was timed:
-the operating point with the array preset took about 170 s, and each further 20 ns cycle about
-20 s, on a loaded machine. Whole-macro decks therefore set TMAX to 0.5 ns, save only the nodes
-they measure, use KLU, and give the operating point starting guesses for the control latches.
+Where the time went was measured before cutting. The whole-macro benches lost their 39 kit
+flops (about 900 devices), run no plain Newton before gmin stepping, and the access bench runs
+five accesses instead of eight: the pattern bench at ss went from 1051 s to 727 s, the active
+bench at tt from 517 s to 222 s. The split bench now holds the whole extracted array, about
+2,300 devices and 5,500 coupling capacitors, against about 1,000 devices before. A nominal
+sample takes about 40 s, but with mismatch the operating point of some samples at ss and sf,
+-40 C takes minutes, and this is where most of the time over the aim goes (doc/failures.md).
+The setup and hold bench runs 17 searches side by side in six runs of 108 ns each, about 16
+minutes a corner. The critical path is the split's slow samples followed by the setup and hold
+runs, which signoff starts late.
 
 ## What is not built yet
 

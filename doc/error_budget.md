@@ -40,13 +40,13 @@ junctions, the same precharge block, a dummy write driver and a dummy sense ampl
 
 | share | budget | this design |
 |---|---|---|
-| sense-amplifier offset, abs(mean) + 5 sigma | at most 55 mV | 34 mV at ff (mean -1.0 mV, sigma 6.6 mV, 30 samples, offset rows of CI's signoff run of commit fe65c31) |
+| sense-amplifier offset, abs(mean) + 5 sigma | at most 55 mV | 30 mV at ff (mean -0.9 mV, sigma 5.8 mV, 30 samples, offset rows of the clean-clone CI run of commit 2556b03, SAE from the macro's own driver stages) |
 | leakage of 15 cells, 105 C | at most 5% of the nominal split | I_leak15 / I_cell is 0.015% at ff and 0.011% at fs |
 | replica timing spread, 3 sigma | at most 20% of the nominal split | not measured apart yet; t_rbl has a sigma of 5.6 ps at ss (mean 212 ps) and 4.4 ps at sf (mean 164 ps), read from the split logs of CI's run of commit fe65c31 |
 | cell current spread, 3 sigma | at most 35% of the nominal split | not measured apart yet; with the bitline nearly at VSS at sense enable, the split's own sigma is 17 mV at ss and 30 mV at sf (same logs) |
 | sense-amplifier coupling (high bitline droop at SAE) | at most 10% of the nominal split | 6.2 to 8.5% of the low bitline's swing (66 to 100 mV at SAE, largest at ff; same `make budget` run) |
 | nominal split at the worst corner | at least 180 mV | 932 mV at sf_1v08_m40C |
-| smallest split under mismatch, over offset sigma | at least 5 (about 7 planned) | 835 mV over 6.59 mV, 127 (150 samples, CI's signoff run of commit fe65c31) |
+| smallest split under mismatch, over offset sigma | at least 5 (about 7 planned) | 863.7 mV over 5.84 mV, 148, on the extracted array (140 of 150 samples of the same run; 10 ran past the bench's time limit) |
 
 The coupling share was added after the first cut. While SAE is low the isolation devices
 connect both bitlines to the latch, and the latch pair's NMOS (4 x 0.4 um, on with its gate
