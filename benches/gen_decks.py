@@ -443,8 +443,10 @@ def split():
     saves += [" ".join(nodes[i:i + 16]) for i in range(0, len(nodes), 16)]
     out += [".save " + line for line in saves]
     # rshunt: with mismatch the operating point of some samples sat in gmin stepping for minutes;
-    # 1 pA per volt on every node is nothing against the cell currents
-    out += [".option klu method=gear noopiter rshunt=1e12",
+    # 1 pA per volt on every node is nothing against the cell currents.
+    # No noopiter here: gmin stepping that starts after the failed Newton iterations took 0.4 to
+    # 4.5 minutes on the slowest samples found, and over 10 minutes when started directly.
+    out += [".option klu method=gear rshunt=1e12",
             "",
             ".control",
             "set num_threads=1",

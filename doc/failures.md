@@ -126,3 +126,12 @@ stage, whose output node then carried only two drain junctions. A 1 fF capacitor
 the three other drains and the wire of that net, and the whole-macro decks carry the same
 1e12 ohm shunt as the split bench. In the same run ten split samples passed the bench's
 5-minute limit in their operating points; the limit is now 15 minutes.
+
+## noopiter made the split's slow samples slower
+In the second clean-clone run, with the shunt in place, split sample 21 at tt sat in gmin
+stepping for over ten minutes and samples 6 and 14 at ss for three to six. The same operating
+points without `noopiter`, where gmin stepping starts from the failed Newton iterations, took
+77 s, 30 s and 24 s; the slowest sample found, sf sample 1, took 4.5 minutes that way. The
+split deck no longer sets `noopiter`; the whole-macro decks keep it, because there it halved the
+nominal operating point. Starting guesses on the bitlines and sense-amplifier nodes brought sf
+sample 1 to 37 s, but were not tried on the others.
