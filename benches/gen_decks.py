@@ -446,7 +446,20 @@ def split():
     # 1 pA per volt on every node is nothing against the cell currents.
     # No noopiter here: gmin stepping that starts after the failed Newton iterations took 0.4 to
     # 4.5 minutes on the slowest samples found, and over 10 minutes when started directly.
-    out += [".option klu method=gear rshunt=1e12",
+    # Starting guess for the operating point: the periphery's nominal solution (benches/split_op.txt,
+    # made by gen_split_op.py), scaled to each corner's VDD. Without it, Newton from zero failed and
+    # gmin stepping took 1 to 10 minutes on some mismatch samples; with it the operating point
+    # takes about 10 iterations, and the same solution (split and droop equal to 5 digits).
+    out += ["", "* nodesets from benches/split_op.txt (periphery only; the cells are preset by .ic)"]
+    for line in (HERE / "split_op.txt").read_text().split("\n"):
+        if not line or line.startswith("#"):
+            continue
+        name, frac = line.split()
+        frac = float(frac)
+        value = "0" if frac == 0 else "{vdd}" if frac == 1 else "{%g*vdd}" % frac
+        out.append(f".nodeset v({name})={value}")
+    out += ["",
+            ".option klu method=gear rshunt=1e12",
             "",
             ".control",
             "set num_threads=1",

@@ -135,3 +135,11 @@ points without `noopiter`, where gmin stepping starts from the failed Newton ite
 split deck no longer sets `noopiter`; the whole-macro decks keep it, because there it halved the
 nominal operating point. Starting guesses on the bitlines and sense-amplifier nodes brought sf
 sample 1 to 37 s, but were not tried on the others.
+
+Follow-up: with the periphery's nominal operating point as `.nodeset` on all 310 of its nodes
+(benches/split_op.txt, written by benches/gen_split_op.py from a nominal tt run, scaled to each
+corner's VDD), the operating point of the four slowest samples found (tt 3 and 21, ss 6, sf 1)
+took about 10 Newton iterations and no gmin stepping; each whole sample took 22 to 25 s of one
+core instead of 1.5 to 10 minutes, and split and droop came out equal to five digits with the
+runs without nodesets (hand runs of those four decks, outside signoff). Every sample still
+checks that all 512 preset storage nodes held.
