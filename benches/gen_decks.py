@@ -8,6 +8,8 @@ EDGE = 0.1             # ns, stimulus edges
 WIDTH = 16
 WORDS = 16
 HERE = pathlib.Path(__file__).resolve().parent
+# an input beside this script, read from here even when HERE (where decks are written) is moved
+SPLIT_OP = pathlib.Path(__file__).resolve().parent / "split_op.txt"
 
 
 def rise(n):
@@ -451,7 +453,7 @@ def split():
     # gmin stepping took 1 to 10 minutes on some mismatch samples; with it the operating point
     # takes about 10 iterations, and the same solution (split and droop equal to 5 digits).
     out += ["", "* nodesets from benches/split_op.txt (periphery only; the cells are preset by .ic)"]
-    for line in (HERE / "split_op.txt").read_text().split("\n"):
+    for line in SPLIT_OP.read_text().split("\n"):
         if not line or line.startswith("#"):
             continue
         name, frac = line.split()
