@@ -10,6 +10,7 @@ WORDS = 16
 HERE = pathlib.Path(__file__).resolve().parent
 # an input beside this script, read from here even when HERE (where decks are written) is moved
 SPLIT_OP = pathlib.Path(__file__).resolve().parent / "split_op.txt"
+MACRO_OP = pathlib.Path(__file__).resolve().parent / "macro_op.txt"
 
 
 def rise(n):
@@ -84,6 +85,21 @@ def preset_check(preset, check_at, array="xdut.xarr"):
     return lines + ["print preset_held"]
 
 
+def nodesets(path, skip=()):
+    """.nodeset lines from an operating-point file of gen_op.py (name, V/VDD), scaled to VDD."""
+    out = []
+    for line in path.read_text().split("\n"):
+        if not line or line.startswith("#"):
+            continue
+        name, frac = line.split()
+        if name in skip:
+            continue
+        frac = float(frac)
+        value = "0" if frac == 0 else "{vdd}" if frac == 1 else "{%g*vdd}" % frac
+        out.append(f".nodeset v({name})={value}")
+    return out
+
+
 def deck(title, cycles, preset, tail, extra_save=(), stop=None, hold_last=False, probes=()):
     """cycles: list of (ce, we, addr, data); cycle 0 must be CE low.
     With hold_last, CLK stops low after the second-last cycle and rises 40 ns later for the last one,
@@ -148,18 +164,25 @@ def deck(title, cycles, preset, tail, extra_save=(), stop=None, hold_last=False,
             "* starting guesses for the flops and Q latches",
             "* The CE-low edge clocks none of the gated flops, so these values stand until the first active edge."]
     flops = [f"xfa{i}" for i in range(4)] + [f"xfd{i}" for i in range(WIDTH)] + ["xwe"]
+    chosen = set()
     for flop in flops:
         out.append(f".nodeset v(xdut.xctrl.{flop}.s)=0 v(xdut.xctrl.{flop}.sk)=0")
+        chosen |= {f"xdut.xctrl.{flop}.s", f"xdut.xctrl.{flop}.sk"}
     for bit in range(WIDTH):
         out.append(f".nodeset v(xdut.xctrl.xq{bit}.out)=0 v(xdut.xctrl.xq{bit}.outb)={{vdd}}")
+        chosen |= {f"xdut.xctrl.xq{bit}.out", f"xdut.xctrl.xq{bit}.outb"}
+    # The rest of the macro from its nominal solution (benches/macro_op.txt, made by gen_op.py
+    # from the pattern bench at tt), scaled to each corner's VDD. Without it, Newton from zero
+    # failed and gmin stepping took about a minute of every whole-macro run.
+    out += ["* the rest of the macro's nodes from benches/macro_op.txt (the cells are preset by .ic)"]
+    out += nodesets(MACRO_OP, skip=chosen)
     saves = ["v(CLK)"] + [f"v(Q{i})" for i in range(WIDTH)] + list(extra_save)
     saves += storage_saves()
     out += ["",
             *[".save " + " ".join(saves[i:i + 16]) for i in range(0, len(saves), 16)],
             "* KLU: the whole macro's matrix solves several times faster than with the default solver",
-            "* noopiter: plain Newton never converges on the preset array and only delays gmin stepping",
             "* rshunt: 1 pA per volt on every node, a path for nodes between two off devices",
-            ".option klu method=gear noopiter rshunt=1e12",
+            ".option klu method=gear rshunt=1e12",
             "",
             ".control",
             "set num_threads=1",
@@ -453,13 +476,7 @@ def split():
     # gmin stepping took 1 to 10 minutes on some mismatch samples; with it the operating point
     # takes about 10 iterations, and the same solution (split and droop equal to 5 digits).
     out += ["", "* nodesets from benches/split_op.txt (periphery only; the cells are preset by .ic)"]
-    for line in SPLIT_OP.read_text().split("\n"):
-        if not line or line.startswith("#"):
-            continue
-        name, frac = line.split()
-        frac = float(frac)
-        value = "0" if frac == 0 else "{vdd}" if frac == 1 else "{%g*vdd}" % frac
-        out.append(f".nodeset v({name})={value}")
+    out += nodesets(SPLIT_OP)
     out += ["",
             ".option klu method=gear rshunt=1e12",
             "",

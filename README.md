@@ -144,7 +144,7 @@ separate one-shot on the clock edge is used.
 |---|---|
 | spice/ | one block a file: fb_bitcell, fb_array, fb_replica, fb_rowdec, fb_precharge, fb_wdrv, fb_sa, fb_ctrl, and the top level flare_bank |
 | layout/ | `fb_array.py`, the klayout.db script that draws the cell and tiles the array (GDS into build/gds/), and `plot.py` for the two PNGs in doc/ |
-| benches/ | ngspice testbenches; the decks that hold the array are written by `benches/gen_decks.py`; `crossings.py` runs the corner crossings |
+| benches/ | ngspice testbenches; the decks that hold the array are written by `benches/gen_decks.py`, their starting operating points (`*_op.txt`) by `benches/gen_op.py`; `crossings.py` runs the corner crossings |
 | tools/margin.py | butterfly-curve margin extractor used by the SNM bench |
 | tests/ | pytest tests; `tests/cases/` holds the inputs the project writes |
 | signoff/ | `flare_bank.toml` (the macro: benches, cells, own rows, the circuit fault), `flare_bank_array.toml` (the drawn array: DRC, LVS, array standby, the layout fault), the locked limits, and `pending` |

@@ -137,9 +137,24 @@ nominal operating point. Starting guesses on the bitlines and sense-amplifier no
 sample 1 to 37 s, but were not tried on the others.
 
 Follow-up: with the periphery's nominal operating point as `.nodeset` on all 310 of its nodes
-(benches/split_op.txt, written by benches/gen_split_op.py from a nominal tt run, scaled to each
+(benches/split_op.txt, written by benches/gen_op.py from a nominal tt run, scaled to each
 corner's VDD), the operating point of the four slowest samples found (tt 3 and 21, ss 6, sf 1)
 took about 10 Newton iterations and no gmin stepping; each whole sample took 22 to 25 s of one
 core instead of 1.5 to 10 minutes, and split and droop came out equal to five digits with the
 runs without nodesets (hand runs of those four decks, outside signoff). Every sample still
 checks that all 512 preset storage nodes held.
+
+## Whole-macro operating points in gmin stepping, and a truncated node list
+The whole-macro decks (pattern, unique, access, active, standby) set `noopiter` and spent about
+a minute of every run in gmin stepping: 339 iterations and 58 s of the 11-minute pattern run at
+tt (ngspice's own accounting, hand run of the signoff deck). They now take the macro's nominal
+operating point as `.nodeset` on its 635 periphery nodes (benches/macro_op.txt, written by
+benches/gen_op.py from the pattern bench at tt), and no `noopiter`. Hand runs of the 22
+whole-macro decks at their corners and temperatures, cut to the first 31 ns, reached their
+operating points in 13 to 32 Newton iterations with no gmin stepping, and every one counted all
+512 preset storage nodes held.
+On the way, the first macro_op.txt held names cut short (xdut.xctrl.xcyc for
+xdut.xctrl.xcyc.gckb): ngspice's `print` truncates long column heads, and every deck stopped on a
+.nodeset syntax error. gen_op.py now reads the names and values from an ASCII raw file, and the
+split file lost a stray line for the time axis.
+
