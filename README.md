@@ -38,56 +38,55 @@ amplifiers. The timing therefore follows the cell current over process, supply a
 fb_array is drawn (see Layout) and passes the kit's DRC and LVS; every bench that holds the
 array simulates its extracted netlist (capacitance only) with the periphery as schematics. The
 "From" column says which. The table is signoff's own `spec/table.md` from `.ci/run` on a clean
-clone of commit 2556b03, with that column added and the controller and model rows, which are
-not built, left out. That run ended SIGNOFF FAIL for two reasons, both mended in the commit that
-followed: the pattern bench at ss, -40 C stopped at 402 ns ("timestep too small" on the internal
-node of a Q load, which had lost the capacitance of its net), and 10 of the 150 split samples
-passed the bench's 5-minute limit in their operating points. The figures of those rows that
-did come out are given in the Status column. The run of the mended commit had not finished
-when this was written.
+clone of commit 8a89deb, with that column added and the controller and model rows, which are
+not built, left out. That run ended SIGNOFF OPEN: every row below is met, and the only rows that
+failed are the six of the pointer controller and the model, which stand in `signoff/pending`.
+The array's own configuration ended SIGNOFF PASS in the same run.
 
 | Row | Limit | Worst | Unit | Where | Status | From |
 |---|---|---|---|---|---|---|
 | 16 checkerboard writes then 16 reads at 50 MHz, typical corner: bits read back correctly | at least 256 | 256 | bits | tt_1v20_27C | met | extracted array, schematic periphery |
-| 16 checkerboard writes then 16 reads at 50 MHz, every corner: bits read back correctly | at least 256 | 256 | bits | tt, ff, sf, fs | not measured at ss (the run stopped, see below); 256 at the other four | extracted array, schematic periphery |
-| read access, clock edge to data out, at 1.08 V and both ends of the temperature range | at most 5 | 2.7528 | ns | ss_1v08_m40C temp=105 vdd=1.08 | met | extracted array, schematic periphery |
+| 16 checkerboard writes then 16 reads at 50 MHz, every corner: bits read back correctly | at least 256 | 256 | bits | tt_1v20_27C | met | extracted array, schematic periphery |
+| read access, clock edge to data out, at 1.08 V and both ends of the temperature range | at most 5 | 2.7506 | ns | ss_1v08_m40C temp=105 vdd=1.08 | met | extracted array, schematic periphery |
 | read static noise margin at 1.08 V, mean of 50 mismatch samples | at least 40 | 151.36 | mV | ff_1v32_105C vdd=1.08, mean of 50 samples | met | schematic |
 | read static noise margin at 1.08 V, sigma of 50 mismatch samples | at most 125 | 7.9227 | mV | ff_1v32_105C vdd=1.08, sigma of 50 samples | met | schematic |
 | write margin at 1.08 V (highest bitline voltage that still flips the cell), mean of 50 samples | at least 150 | 290.61 | mV | sf_1v08_m40C vdd=1.08, mean of 50 samples | met | schematic |
 | write margin at 1.08 V, sigma of 50 mismatch samples | at most 232 | 17.342 | mV | ss_1v08_m40C vdd=1.08, sigma of 50 samples | met | schematic |
-| replica-timed bitline split at sense enable, smallest over cell, replica and sense-amplifier mismatch | at least 0 | 863.7 | mV | sf_1v08_m40C sample 4 | not measured: 140 of 150 samples gave 863.7 to 1089.5 mV, 10 ran past the time limit | extracted array, schematic periphery |
+| replica-timed bitline split at sense enable, smallest over cell, replica and sense-amplifier mismatch | at least 0 | 863.66 | mV | sf_1v08_m40C sample 4 | met | extracted array, schematic periphery |
 | sense-amplifier input offset, sigma of 30 mismatch samples | at most 216 | 5.8439 | mV | ff_1v32_105C, sigma of 30 samples | met | schematic |
-| standby current, clock stopped, fast corner, 1.32 V, 105 C | at most 30 | 5.0325 | uA | ff_1v32_105C | met | extracted array, schematic periphery |
-| active current at 50 MHz, alternating read and write, typical corner, 1.2 V, 27 C | at most 100 | 80.523 | uA | tt_1v20_27C | met | extracted array, schematic periphery |
+| standby current, clock stopped, fast corner, 1.32 V, 105 C | at most 30 | 5.0352 | uA | ff_1v32_105C | met | extracted array, schematic periphery |
+| active current at 50 MHz, alternating read and write, typical corner, 1.2 V, 27 C | at most 100 | 80.888 | uA | tt_1v20_27C | met | extracted array, schematic periphery |
 | drawn 16x16 array with its replica column: area | no limit | 1990.6 | um2 | the bounding box of fb_array | measured (stretch) | layout |
+| setup at the pins, worst of CE, WE, A0 and D0 over both edges, at a 10% push-out of the captured output | at most 1 | 0.64599 | ns | ss_1v08_m40C temp=105 | met | schematic |
+| hold at the pins, worst of CE, WE, A0, D0 and a write whose WE, A0 and D0 arrive just after a read's edge; positive means the input must stay after CLK | at most 0 | -0.15844 | ns | ff_1v32_105C temp=-40 | met | schematic |
 | 16 writes of data unique to each address ({~A, A, ~A, A}) then 16 reads: bits read back correctly | at least 256 | 256 | bits | tt_1v20_27C | met | extracted array, schematic periphery |
-| RBL below VDD at the start of any wordline pulse in the pattern run | at most 50 | 0 | mV | tt, ff, sf, fs | not measured at ss; 0 mV at the other four | extracted array, schematic periphery |
+| RBL below VDD at the start of any wordline pulse in the pattern run | at most 50 | 0 | mV | tt_1v20_27C | met | extracted array, schematic periphery |
 | Q bits that move during a write or an idle cycle | at most 0 | 0 | bits | tt_1v20_27C | met | extracted array, schematic periphery |
 | wordline pulses in each active cycle, fewest | at least 1 | 1 | pulses | tt_1v20_27C | met | extracted array, schematic periphery |
 | wordline pulses in each active cycle, most | at most 1 | 1 | pulses | tt_1v20_27C | met | extracted array, schematic periphery |
 | wordline pulses in idle cycles | at most 0 | 0 | pulses | tt_1v20_27C | met | extracted array, schematic periphery |
 | wordlines above VDD/2 at the same time | at most 1 | 1 | wordlines | tt_1v20_27C | met | extracted array, schematic periphery |
 | sense-amplifier input offset, mean of 30 mismatch samples | at least -5, at most 5 | -0.8916 | mV | ff_1v32_105C, mean of 30 samples | met | schematic |
-| split bench: both far columns (data 0 and data 1) resolved correctly, in every sample | at least 2 | 2 | reads | 140 samples | not measured: 2 in each of the 140 samples that finished | extracted array, schematic periphery |
-| SAE fall after the slowest Q bit has moved, in both reads of the access bench | at least 0 | 8.2302 | ns | ss_1v08_m40C temp=105 vdd=1.08 | met | extracted array, schematic periphery |
-| pattern bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | all five corners | not measured as a row (the ss run stopped later); 512 at every corner | extracted array, schematic periphery |
+| split bench: both far columns (data 0 and data 1) resolved correctly, in every sample | at least 2 | 2 | reads | tt_1v20_27C sample 1 | met | extracted array, schematic periphery |
+| SAE fall after the slowest Q bit has moved, in both reads of the access bench | at least 0 | 8.2324 | ns | ss_1v08_m40C temp=105 vdd=1.08 | met | extracted array, schematic periphery |
+| pattern bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | tt_1v20_27C | met | extracted array, schematic periphery |
 | unique bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | tt_1v20_27C | met | extracted array, schematic periphery |
 | access bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | tt_1v20_27C temp=-40 vdd=1.08 | met | extracted array, schematic periphery |
 | standby bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | ff_1v32_105C | met | extracted array, schematic periphery |
 | active bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | tt_1v20_27C | met | extracted array, schematic periphery |
+| split bench: storage nodes at their preset level before CYC rises, in every sample | at least 512 | 512 | nodes | tt_1v20_27C sample 1 | met | extracted array, schematic periphery |
 | standby bench: the read before CLK stops high has completed (a Q bit read as 1) | at least 1 | 1 | reads | ff_1v32_105C | met | extracted array, schematic periphery |
 | write slack of the tail cell: wordline fall after the flipped storage node crosses VDD/2, every sample of cell and replica mismatch | at least 0 | 537.71 | ps | sf_1v08_m40C sample 18 | met | schematic |
 | write slack without mismatch, the row that the planted write-driver fault is aimed at | at least 0 | 579.54 | ps | sf_1v08_m40C | met | schematic |
-| setup at the pins, worst of CE, WE, A0 and D0 over both edges, at a 10% push-out of the captured output | at most 1 | 0.64599 | ns | ss_1v08_m40C temp=105 | met | schematic |
-| hold at the pins, worst of CE, WE, A0, D0 and a write whose WE, A0 and D0 arrive just after a read's edge; positive means the input must stay after CLK | at most 0 | -0.15844 | ns | ff_1v32_105C temp=-40 | met | schematic |
 
 | figure | value | run |
 |---|---|---|
-| read SNM, mean - 4 sigma (goal, at least 40 mV) | 119.7 mV | same run |
-| write margin, mean - 4 sigma (goal, at least 150 mV) | 221.2 mV | same run |
-| smallest split over offset sigma (goal, at least 5) | not computed (no split row); 863.7 mV over 5.84 mV is 148 | same run's logs |
+| read SNM, mean - 4 sigma (goal, at least 40 mV) | 119.7 mV | same run, goal met |
+| write margin, mean - 4 sigma (goal, at least 150 mV) | 221.2 mV | same run, goal met |
+| smallest split over offset sigma (goal, at least 5) | 147.8 (863.7 mV over 5.84 mV) | same run, goal met |
 | access time at tt, 1.08 V | 2.20 ns at 105 C, 2.18 ns at -40 C | same run, `spec/values.csv` |
-| array standby current, ff, 1.32 V, 105 C, extracted array alone | 0.74 uA (limit 30), 512 storage nodes at their preset | `signoff run signoff/flare_bank_array.toml` on commit feaabb8: DRC 0 errors, LVS match, the layout fault caught, SIGNOFF PASS |
+| array standby current, ff, 1.32 V, 105 C, extracted array alone | 0.74 uA (limit 30), 512 storage nodes at their preset | same run, `signoff run signoff/flare_bank_array.toml`: DRC no violation, LVS 1632 devices and 52 ports match, the layout fault caught, SIGNOFF PASS |
+| planted write-driver fault (tests/faults/wdrv_min_width.patch) | write slack -2699.9 ps at sf, caught by write_slack_nominal | same run |
 | sense-amplifier output in writes, sf, 1.32 V, 105 C | 290 mV, against 709 mV for the Q latch | `signoff sim ... active --corner sf_1v08_m40C --at vdd=1.32 --at temp=105`, commit 944ad4e with uncommitted changes |
 
 The split is far above the error budget's nominal 180 mV, because the bitlines are almost fully
@@ -206,36 +205,47 @@ SAE rises, so there the split is far larger than any offset.
 
 ## CPU time
 
-The CPU minutes of each bench in the clean-clone run of commit 2556b03, on 8 cores with every
+The CPU minutes of each bench in the clean-clone run of commit 8a89deb, on 8 cores with every
 run single-threaded, taken as each run's wall time (from its deck's creation to its log's last
-write). The whole `.ci/run` took 73 minutes of wall time and 497 CPU-minutes, inside CI's 120
-but far above the 45 minutes asked for once the array is extracted (aim: 30).
+write). The whole `.ci/run` took 42 minutes 51 s of wall time and 302 CPU-minutes (user and
+system time of the whole job, GNU time), against the 45 minutes asked for once the array is
+extracted; the aim of 30 is not reached. The specification rows took 42 of those minutes; the
+array's own configuration (DRC, LVS, extraction, array standby, layout fault) took 18 s.
 
 | bench | runs | CPU minutes | longest run (s) |
 |---|---|---|---|
-| split | 150 | 208 | 292 (the 10 runs stopped at the time limit are not counted) |
-| pattern | 5 | 69 | 978 |
-| setup_hold | 4 | 61 | 1062 |
-| access | 10 | 38 | 317 |
-| active | 5 | 22 | 301 |
-| write_slack | 62 | 22 | 46 |
+| split | 150 | 71 | 36 |
+| setup_hold | 4 | 68 | 1170 |
+| pattern | 5 | 60 | 767 |
+| access | 10 | 23 | 157 |
+| write_slack | 62 | 21 | 41 |
+| active | 5 | 18 | 227 |
 | offset | 150 | 17 | 10 |
-| unique | 1 | 12 | 693 |
+| unique | 1 | 11 | 657 |
 | wm | 250 | 4 | 1 |
-| standby | 1 | 4 | 224 |
-| snm | 250 | 3 | 1 |
-| total | | 460 | |
+| snm | 250 | 2 | 1 |
+| standby | 1 | 2 | 130 |
+| total | | 299 | |
 
-Where the time went was measured before cutting. The whole-macro benches lost their 39 kit
-flops (about 900 devices), run no plain Newton before gmin stepping, and the access bench runs
-five accesses instead of eight: the pattern bench at ss went from 1051 s to 727 s, the active
-bench at tt from 517 s to 222 s. The split bench now holds the whole extracted array, about
-2,300 devices and 5,500 coupling capacitors, against about 1,000 devices before. A nominal
-sample takes about 40 s, but with mismatch the operating point of some samples at ss and sf,
--40 C takes minutes, and this is where most of the time over the aim goes (doc/failures.md).
-The setup and hold bench runs 17 searches side by side in six runs of 108 ns each, about 16
-minutes a corner. The critical path is the split's slow samples followed by the setup and hold
-runs, which signoff starts late.
+Where the time went was measured before cutting (ngspice's own accounting, `.option acct`, on
+hand runs of signoff's decks). The whole-macro benches lost their 39 kit flops (about 900
+devices) and the access bench runs five accesses instead of eight. The operating points no
+longer fall back to gmin stepping: the split bench and the whole-macro benches start from the
+nominal operating point of the periphery as `.nodeset` (benches/gen_op.py), which took the
+split samples at ss and sf from minutes to about 20 s each and removed about a minute from every
+whole-macro run (doc/failures.md). What is left is transient: a split sample spends 13 of its
+20 s in 609 Newton iterations of the transient, the pattern run 520 of its 660 s in 20,500
+iterations at about 25 ms each, almost all of it in evaluating the transistor models; each of
+the setup and hold bench's six transients a run spends 150 of its 168 s in the model evaluation
+of its 1,362 devices.
+Most of the wall time is the benches' CPU time spread over 8 cores (299 CPU-minutes are 37
+minutes). Signoff starts the runs in the order of the rows, the specification's first; the setup
+and hold rows come first of the project's own rows, so that their four runs, the longest, start
+before the short ones. They were still the last to end: they started 22.5 minutes into the rows
+and ended 15 to 19.5 minutes later.
+Splitting the setup and hold searches into three runs a corner was tried (at ss the same setup
+and hold to within 0.4 ps) and dropped: it took 17% more CPU time, and a list-scheduling
+estimate with this run's run times put the end of the run no earlier.
 
 ## What is not built yet
 
