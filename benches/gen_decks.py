@@ -7,10 +7,11 @@ FIRST_EDGE = 10.0      # ns, first CLK rise
 EDGE = 0.1             # ns, stimulus edges
 WIDTH = 16
 WORDS = 16
-HERE = pathlib.Path(__file__).resolve().parent
-# an input beside this script, read from here even when HERE (where decks are written) is moved
-SPLIT_OP = pathlib.Path(__file__).resolve().parent / "split_op.txt"
-MACRO_OP = pathlib.Path(__file__).resolve().parent / "macro_op.txt"
+SCRIPT_DIR = pathlib.Path(__file__).resolve().parent
+HERE = SCRIPT_DIR
+# inputs beside this script, read from there even when HERE (where decks are written) is moved
+SPLIT_OP = SCRIPT_DIR / "split_op.txt"
+MACRO_OP = SCRIPT_DIR / "macro_op.txt"
 
 
 def rise(n):
@@ -472,7 +473,7 @@ def split():
     # No noopiter here: gmin stepping that starts after the failed Newton iterations took 0.4 to
     # 4.5 minutes on the slowest samples found, and over 10 minutes when started directly.
     # Starting guess for the operating point: the periphery's nominal solution (benches/split_op.txt,
-    # made by gen_split_op.py), scaled to each corner's VDD. Without it, Newton from zero failed and
+    # made by gen_op.py), scaled to each corner's VDD. Without it, Newton from zero failed and
     # gmin stepping took 1 to 10 minutes on some mismatch samples; with it the operating point
     # takes about 10 iterations, and the same solution (split and droop equal to 5 digits).
     out += ["", "* nodesets from benches/split_op.txt (periphery only; the cells are preset by .ic)"]

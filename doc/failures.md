@@ -136,7 +136,7 @@ split deck no longer sets `noopiter`; the whole-macro decks keep it, because the
 nominal operating point. Starting guesses on the bitlines and sense-amplifier nodes brought sf
 sample 1 to 37 s, but were not tried on the others.
 
-Follow-up: with the periphery's nominal operating point as `.nodeset` on all 310 of its nodes
+Follow-up: with the periphery's nominal operating point as `.nodeset` on all 309 of its nodes
 (benches/split_op.txt, written by benches/gen_op.py from a nominal tt run, scaled to each
 corner's VDD), the operating point of the four slowest samples found (tt 3 and 21, ss 6, sf 1)
 took about 10 Newton iterations and no gmin stepping; each whole sample took 22 to 25 s of one
