@@ -1,17 +1,23 @@
 #!/usr/bin/env python3
 """Run each block's shortest bench once at the crossings of the supply, temperature and process
-ranges, and at both ends of the estimated wire loads, then write doc/corner_crossings.md."""
+ranges, and with the wire loads crossed against the transistors, then write doc/corner_crossings.md."""
 
+import argparse
+import json
 import os
 import re
+import shutil
 import subprocess
 import sys
+import textwrap
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = Path("build/crossings")
 CONFIG = WORK / "crossings.toml"
+MADE_BY = WORK / "made_by.json"
 DOC = Path("doc/corner_crossings.md")
 JOBS = 2
 
@@ -23,30 +29,42 @@ EXTRA_BENCHES = {
     "write_slack": ("benches/write_slack.sp", 5),
 }
 
-BLOCKS = [
-    ("fb_bitcell", "snm"),
-    ("fb_bitcell", "wm"),
-    ("fb_sa", "offset"),
-    ("fb_precharge", "blk_precharge"),
-    ("fb_wdrv", "blk_wdrv"),
-    ("fb_rowdec", "blk_rowdec"),
-    ("read path", "split"),
-    ("write path", "write_slack"),
-]
+BLOCK = {
+    "snm": "fb_bitcell",
+    "wm": "fb_bitcell",
+    "offset": "fb_sa",
+    "blk_precharge": "fb_precharge",
+    "blk_wdrv": "fb_wdrv",
+    "blk_rowdec": "fb_rowdec",
+    "split": "read path",
+    "write_slack": "write path",
+    "setup_hold": "fb_ctrl",
+    "active": "fb_sa in writes",
+}
 
-# benches whose estimated capacitors follow the wire parameter
+SHORT = ["snm", "wm", "offset", "blk_precharge", "blk_wdrv", "blk_rowdec", "split", "write_slack"]
+
+# benches whose estimated capacitors follow the deck parameter wire
 WIRED = ["blk_precharge", "blk_wdrv", "blk_rowdec", "write_slack"]
 
-# (label, corner handed to signoff, overrides, words for the table)
+# (label, corner handed to signoff, overrides, words for the table, benches)
 CROSSINGS = [
-    ("ss_1v32_m40C", "ss_1v08_m40C", {"vdd": 1.32}, "slow and cold at high supply"),
-    ("ff_1v08_105C", "ff_1v32_105C", {"vdd": 1.08}, "fast and hot at low supply"),
-    ("ff_1v32_m40C", "ff_1v32_105C", {"temp": -40}, "fast and cold at high supply"),
-    ("sf_1v32_m40C", "sf_1v08_m40C", {"vdd": 1.32}, "slow NMOS, fast PMOS, cold, high supply"),
-    ("fs_1v32_105C", "fs_1v08_105C", {"vdd": 1.32}, "fast NMOS, slow PMOS, hot, high supply"),
-    ("ss_1v08_m40C_wire2", "ss_1v08_m40C", {"wire": 2}, "slow and cold, wire loads doubled"),
-    ("ff_1v32_105C_wire0.5", "ff_1v32_105C", {"wire": 0.5}, "fast and hot, wire loads halved"),
+    ("ss_1v32_m40C", "ss_1v08_m40C", {"vdd": 1.32}, "slow and cold at high supply",
+     SHORT + ["setup_hold"]),
+    ("ff_1v08_105C", "ff_1v32_105C", {"vdd": 1.08}, "fast and hot at low supply",
+     SHORT + ["setup_hold"]),
+    ("ff_1v32_m40C", "ff_1v32_105C", {"temp": -40}, "fast and cold at high supply", SHORT),
+    ("sf_1v32_m40C", "sf_1v08_m40C", {"vdd": 1.32}, "slow NMOS, fast PMOS, cold, high supply", SHORT),
+    ("fs_1v32_105C", "fs_1v08_105C", {"vdd": 1.32}, "fast NMOS, slow PMOS, hot, high supply", SHORT),
+    ("sf_1v32_105C", "sf_1v08_m40C", {"vdd": 1.32, "temp": 105}, "slow NMOS, fast PMOS, hot, high supply",
+     ["active"]),
+    ("ss_1v08_m40C_wire0.5", "ss_1v08_m40C", {"wire": 0.5}, "slow devices, wire loads halved", WIRED),
+    ("ff_1v32_105C_wire2", "ff_1v32_105C", {"wire": 2}, "fast devices, wire loads doubled", WIRED),
+    ("sf_1v08_m40C_wire2", "sf_1v08_m40C", {"wire": 2}, "hardest write, wire loads doubled", WIRED),
 ]
+
+# the longest runs start first, so that they do not end the set alone
+LONG_FIRST = ["setup_hold", "active", "split", "write_slack"]
 
 
 def fmt(value):
@@ -102,6 +120,18 @@ def check_write(f, _):
     return "slack above 0 (write_slack row)", shown, f["write_slack_ps"] > 0 and f["cell_written"] == 1
 
 
+def check_setup_hold(f, _):
+    shown = f"setup {fmt(f['setup_ns'])} ns, hold {fmt(f['hold_ns'])} ns"
+    good = f["setup_ns"] <= 1.0 and f["hold_ns"] <= 0
+    return "setup at most 1.0 ns, hold at most 0 ns (setup_at_pins, hold_at_pins rows)", shown, good
+
+
+def check_active(f, _):
+    shown = f"{fmt(f['sa_write_max_pct'])}% of VDD ({fmt(f['sa_write_max_mv'])} mV)"
+    return ("sense-amplifier output in writes at most 10% of VDD (row on sa_write_max_pct)", shown,
+            f["sa_write_max_pct"] <= 10)
+
+
 CHECKS = {
     "snm": check_snm,
     "wm": check_wm,
@@ -111,9 +141,12 @@ CHECKS = {
     "blk_rowdec": check_rowdec,
     "split": check_split,
     "write_slack": check_write,
+    "setup_hold": check_setup_hold,
+    "active": check_active,
 }
 
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
 def defined_benches(path, seen=None):
@@ -136,101 +169,128 @@ def write_config():
             lines += ["[[bench]]", f'name = "{name}"', f'deck = "{deck}"', f"minutes = {minutes}", ""]
     WORK.mkdir(parents=True, exist_ok=True)
     CONFIG.write_text("\n".join(lines))
+    missing = [bench for *_, benches in CROSSINGS for bench in benches
+               if bench not in known and bench not in EXTRA_BENCHES]
+    if missing:
+        raise SystemExit(f"no bench named {', '.join(sorted(set(missing)))} in signoff/flare_bank.toml")
 
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
-
-
-def parse(label, benches):
-    """Figures of each bench from its run log. signoff's own summary line shortens long lists, so
-    the logs are read instead."""
-    figures = {}
-    for bench in benches:
-        folders = sorted((WORK / label / "spec" / bench).glob("*/"))
-        if not folders:
-            continue
-        text = ""
-        for name in ("run.log", "post.log"):
-            if (folders[0] / name).exists():
-                text += (folders[0] / name).read_text(errors="replace")
-        values = {}
-        for line in text.splitlines():
-            match = FIGURE.match(line.strip())
-            if match and NUMBER.match(match.group(2)):
-                values[match.group(1)] = float(match.group(2))
-        figures[bench] = values
-    return figures
-
-
-def run_crossing(label, corner, overrides, benches, run=True):
-    command = ["signoff", "sim", str(CONFIG), *benches, "--corner", corner, "--samples", "0",
-               "-j", str(JOBS), "--out", str(WORK / label)]
+def command(label, corner, overrides, bench):
+    line = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "--samples", "0",
+            "-j", "1", "--out", str(WORK / label / bench)]
     for name, value in overrides.items():
-        command += ["--at", f"{name}={value}"]
-    if run:
-        print(" ".join(command), flush=True)
-        result = subprocess.run(command, capture_output=True, text=True)
-        (WORK / f"{label}.log").write_text(result.stdout + result.stderr)
-    return parse(label, benches)
+        line += ["--at", f"{name}={value}"]
+    return line
 
 
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
-    return f"{head} with uncommitted changes" if dirty else head
+def jobs():
+    listed = [(label, corner, overrides, bench)
+              for label, corner, overrides, _, benches in CROSSINGS for bench in benches]
+
+    def order(job):
+        bench = job[3]
+        return LONG_FIRST.index(bench) if bench in LONG_FIRST else len(LONG_FIRST)
+
+    return sorted(listed, key=order)
 
 
-def main():
-    # --no-run rebuilds the page from the runs already in build/crossings
-    run = "--no-run" not in sys.argv[1:]
-    os.chdir(ROOT)
-    write_config()
+def run_one(job):
+    label, corner, overrides, bench = job
+    folder = WORK / label / bench
+    shutil.rmtree(folder, ignore_errors=True)
+    for leftover in (WORK / label / f"{bench}.exit", WORK / label / f"{bench}.log"):
+        leftover.unlink(missing_ok=True)
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    line = command(*job)
+    print(" ".join(line), flush=True)
+    result = subprocess.run(line, capture_output=True, text=True)
+    (WORK / label / f"{bench}.log").write_text(result.stdout + result.stderr)
+    (WORK / label / f"{bench}.exit").write_text(f"{result.returncode}\n")
+    return result.returncode
 
-    rows = []
-    failures = 0
-    for label, corner, overrides, words in CROSSINGS:
-        benches = [bench for _, bench in BLOCKS if "wire" not in overrides or bench in WIRED]
-        figures = run_crossing(label, corner, overrides, benches, run)
-        write = figures.get("write_slack")
-        for block, bench in BLOCKS:
-            if bench not in benches:
-                continue
-            found = figures.get(bench)
-            try:
-                rule, shown, good = CHECKS[bench](found, write)
-                verdict = "within" if good else "**missed**"
-            except (KeyError, TypeError):
-                rule, shown, verdict = "", "no figures: the run failed (see its log)", "**failed**"
-                good = False
-            failures += not good
-            rows.append(f"| {block} | {bench} | {label} ({words}) | {shown} | {rule} | {verdict} |")
 
+def figures_of(label, bench):
+    """Figures of one run from its logs, or None when the run failed or left no log. signoff's own
+    summary line shortens long lists, so the logs are read instead."""
+    status = WORK / label / f"{bench}.exit"
+    if not status.exists() or status.read_text().strip() != "0":
+        return None
+    folders = sorted((WORK / label / bench / "spec" / bench).glob("*/"))
+    if len(folders) != 1:
+        return None
+    text = ""
+    for name in ("run.log", "post.log"):
+        if (folders[0] / name).exists():
+            text += (folders[0] / name).read_text(errors="replace")
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and NUMBER.match(match.group(2)):
+            values[match.group(1)] = float(match.group(2))
+    return values or None
+
+
+def tree_state():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                          check=True).stdout.strip()
+    changes = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True,
+                             check=True).stdout.splitlines()
+    return {"commit": head, "changes": [line[3:] for line in changes]}
+
+
+def provenance(state):
+    commit = state["commit"]
+    changes = state["changes"]
+    if not changes:
+        return f"The figures below were made by commit {commit}, on a clean working tree."
+    listed = ", ".join(changes)
+    return textwrap.fill(f"The figures below were made on commit {commit}, but the working tree had "
+                         f"uncommitted changes ({len(changes)} paths: {listed}), so they are no record "
+                         f"of that commit.", width=100)
+
+
+def page(rows, failures, state):
     if failures:
         summary = f"{failures} of {len(rows)} runs missed their rule or failed, marked in bold above."
     else:
         summary = f"All {len(rows)} runs stay within their rules."
-    made_by = commit()
-    text = f"""# Corner crossings
+    return f"""# Corner crossings
 
 The locked corners pair slow devices with low supply and fast devices with high supply. The
-specification's ranges also allow the crossings, so each block's shortest bench was run once,
+specification's ranges also allow the crossings, so each block's shortest bench is run once,
 without mismatch, at each of them: slow and cold at 1.32 V, fast and hot at 1.08 V, fast and cold
-at 1.32 V, and sf and fs at 1.32 V at their own temperatures. The estimated wire capacitors of
-the block benches and of the write slack bench scale with the deck parameter `wire`. It was
-doubled at the slow and cold corner and halved at the fast and hot corner, so the estimate is
-bracketed against both ends of the transistors. The read path bench (split) keeps its own wire loads.
+at 1.32 V, and sf and fs at 1.32 V at their own temperatures. The read path bench (split) holds
+the extracted array and keeps its own wire loads.
 
-Each run is `signoff sim` on a configuration that includes signoff/flare_bank.toml and adds the
-block benches, with `--samples 0`, the corner and `--at` overrides named in the table.
-`make crossings` repeats the whole set and rewrites this page. The figures below were made by
-commit {made_by}.
+Three parts get crossings of their own:
+
+- fb_ctrl runs the setup and hold bench at ss 1.32 V -40 C and at ff 1.08 V 105 C. The rows run it
+  at ss 1.08 V and ff 1.32 V, each at both temperatures, while the long-channel input buffers and
+  the clock path follow supply and temperature differently.
+- The sense amplifier's outputs in writes are printed by the active bench at sf 1.32 V 105 C.
+  The PMOS isolation devices are off for the whole of a write, and fast PMOS at high supply and
+  105 C are where they pass most of a driven bitline to the latch. The figure is judged against
+  the row that limits it to 10% of VDD, with the output in millivolts beside it.
+- The wire loads are crossed against the transistors. The block benches and the write slack bench
+  scale their estimated wire capacitors by the deck parameter `wire`, which is halved at ss 1.08 V
+  -40 C (slow devices, light wires) and doubled at ff 1.32 V 105 C and at sf 1.08 V -40 C (fast
+  devices, or the hardest write, with heavy wires). A figure that rests on a wire delay against a
+  gate delay (the restore, the write driver's pull-down against the wordline pulse, the replica
+  pulse against the cell's flip) is then seen at both ends of that ratio.
+
+Each bench at each crossing is one `signoff sim` on a configuration that includes
+signoff/flare_bank.toml and adds the block benches, with `--samples 0`, the corner and the `--at`
+overrides named in the table, two runs at a time. `make crossings` repeats the whole set and
+rewrites this page, and `benches/crossings.py --dry-run` prints the commands without running them.
+
+{provenance(state)}
 
 A figure is judged against its row in the configuration where one applies, or else against its
-block's rule in the plan. Rows stated at 1.08 V are held to the same bound at 1.32 V. The wire
-pull-down is held to a quarter of the wordline pulse that the write slack bench measured at the
-same crossing. Without mismatch the sense amplifier is symmetric, so the offset bench returns only
-its bisection step. Its run still shows that the amplifier resolves both ways at the crossing.
+block's rule in the plan. Rows stated at 1.08 V are held to the same bound at 1.32 V. The write
+driver's pull-down is held to a quarter of the wordline pulse that the write slack bench measured
+at the same crossing. Without mismatch the sense amplifier is symmetric, so the offset bench
+returns only its bisection step. Its run still shows that the amplifier resolves both ways at the
+crossing. A run that exits with an error or leaves no figures is marked as failed.
 
 | block | bench | crossing | figure | rule | result |
 |---|---|---|---|---|---|
@@ -238,7 +298,56 @@ its bisection step. Its run still shows that the amplifier resolves both ways at
 
 {summary}
 """
-    DOC.write_text(text)
+
+
+def table(results_of):
+    rows = []
+    failures = 0
+    for label, _, _, words, benches in CROSSINGS:
+        write = results_of(label, "write_slack") if "write_slack" in benches else None
+        for bench in benches:
+            found = results_of(label, bench)
+            try:
+                rule, shown, good = CHECKS[bench](found, write)
+                verdict = "within" if good else "**missed**"
+            except (KeyError, TypeError):
+                rule, shown, verdict = "", "no figures: the run failed (see its log)", "**failed**"
+                good = False
+            failures += not good
+            rows.append(f"| {BLOCK[bench]} | {bench} | {label} ({words}) | {shown} | {rule} | {verdict} |")
+    return rows, failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--dry-run", action="store_true",
+                      help="write the configuration and print the signoff commands, run nothing")
+    mode.add_argument("--no-run", action="store_true",
+                      help="rebuild the page from the runs already in build/crossings")
+    args = parser.parse_args(argv)
+
+    os.chdir(ROOT)
+    write_config()
+
+    if args.dry_run:
+        for job in jobs():
+            print(" ".join(command(*job)))
+        print(f"# {len(jobs())} runs, {JOBS} at a time; {provenance(tree_state())}")
+        return 0
+
+    if args.no_run:
+        if not MADE_BY.exists():
+            raise SystemExit(f"{MADE_BY} is missing: the runs were not made by this script")
+        state = json.loads(MADE_BY.read_text())
+    else:
+        state = tree_state()
+        MADE_BY.write_text(json.dumps(state, indent=1) + "\n")
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            list(pool.map(run_one, jobs()))
+
+    rows, failures = table(figures_of)
+    DOC.write_text(page(rows, failures, state))
     print(f"wrote {DOC}: {failures} of {len(rows)} runs missed or failed")
     return 0
 

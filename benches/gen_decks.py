@@ -222,20 +222,33 @@ def vhalf_lines():
     return [f"meas tran vhigh find v(clk) at={rise(0) + 5:.2f}n", "let vhalf = vhigh / 2"]
 
 
+def rbl_drop(count, rbl="xdut.rbl", wlen="xdut.wlen"):
+    """VDD less RBL at each of the count WLEN rises, and the largest of them. The drop is signed, so
+    RBL above VDD reads as a negative drop rather than 0."""
+    lines = ["* RBL must be back at VDD whenever a wordline pulse starts",
+             f"let up = v({wlen}) gt vhalf",
+             "let points = length(up)",
+             "let wlen_rises = mean(up[1,points-1] gt up[0,points-2]) * (points - 1)",
+             f"if abs(wlen_rises - {count}) > 0.5",
+             f"  echo \"error: WLEN rises $&wlen_rises times, not {count}\"",
+             "  quit 1",
+             "end"]
+    for k in range(1, count + 1):
+        lines.append(f"meas tran rbl_w{k} find v({rbl}) when v({wlen})=vhalf rise={k}")
+        drop = f"(vhigh - rbl_w{k}) * 1000"
+        lines.append(f"let rbl_drop_at_wlen_mv = {drop}" if k == 1
+                     else f"let rbl_drop_at_wlen_mv = max(rbl_drop_at_wlen_mv, {drop})")
+    return lines + ["print rbl_drop_at_wlen_mv"]
+
+
 def pattern(data_of, title, name):
     cycles = [(0, 0, 0, 0)]
     cycles += [(1, 1, w, data_of(w)) for w in range(WORDS)]
     cycles += [(1, 0, w, 0) for w in range(WORDS)]
     expect = {w: data_of(w) for w in range(WORDS)}
     preset = {w: ~data_of(w) & 0xFFFF for w in range(WORDS)}
-    # RBL must be back at VDD whenever a wordline pulse starts
     active = sum(1 for ce, *_ in cycles if ce)
-    tail = ["let rbl_drop_at_wlen_mv = 0"]
-    for k in range(1, active + 1):
-        tail += [f"meas tran rbl_w{k} find v(xdut.rbl) when v(xdut.wlen)=vhalf rise={k}",
-                 f"let rbl_drop_at_wlen_mv = max(rbl_drop_at_wlen_mv, (vhigh - rbl_w{k}) * 1000)"]
-    tail += ["print rbl_drop_at_wlen_mv"]
-    tail += read_checks(cycles, expect)
+    tail = rbl_drop(active) + read_checks(cycles, expect)
     text = deck(title, cycles, preset, tail, extra_save=["v(xdut.rbl)", "v(xdut.wlen)"])
     (HERE / f"{name}.sp").write_text(text)
 
@@ -294,6 +307,54 @@ def standby():
     (HERE / "standby.sp").write_text(text)
 
 
+def wordline_probes(instance="xdut"):
+    """Bench probes, outside the macro: the highest wordline (WLANY) and the count above VDD/2 (WLCNT)."""
+    wl_any = "max(" * WORDS + "0" + "".join(f", v({instance}.wl{r}))" for r in range(WORDS))
+    wl_count = " + ".join(f"(v({instance}.wl{r}) > {{vdd/2}} ? 1 : 0)" for r in range(WORDS))
+    return ["* bench probes, outside the macro: the highest wordline and the count of wordlines above VDD/2",
+            f"BWLANY WLANY 0 V={wl_any}",
+            f"BWLCNT WLCNT 0 V={wl_count}"]
+
+
+def pulse_checks(cycles):
+    """Wordline pulses (rises of WLANY through VDD/2) in each cycle from the first edge on: the fewest and
+    most in an active cycle, the sum over idle cycles, and the most wordlines high at once."""
+    lines = ["meas tran wl_overlap_max max v(wlcnt)",
+             "print wl_overlap_max",
+             "let above = v(wlany) gt vhalf",
+             "let points = length(above)",
+             "let edges = above[1,points-1] gt above[0,points-2]",
+             "let t = time[1,points-1]",
+             "let wl_pulses_min = 100",
+             "let wl_pulses_max = 0",
+             "let wl_pulses_idle = 0"]
+    for n in range(1, len(cycles)):
+        count = f"pulses_c{n}"
+        lines += [f"let window = edges * (t ge {rise(n):.2f}n) * (t lt {rise(n + 1):.2f}n)",
+                  f"let {count} = mean(window) * length(window)"]
+        if cycles[n][0]:
+            lines += [f"let wl_pulses_min = min(wl_pulses_min, {count})",
+                      f"let wl_pulses_max = max(wl_pulses_max, {count})"]
+        else:
+            lines += [f"let wl_pulses_idle = wl_pulses_idle + {count}"]
+    return lines + ["print wl_pulses_min", "print wl_pulses_max", "print wl_pulses_idle"]
+
+
+def sa_write_checks(cycles, outputs):
+    """The highest sense-amplifier output in any write cycle, in mV and as a percentage of VDD."""
+    writes = [n for n, (ce, we, *_) in enumerate(cycles) if ce and we]
+    if not writes or not outputs:
+        raise ValueError("sa_write_checks needs a write cycle and an output")
+    # ISO keeps the latch off the bitlines for the whole write, so both outputs must stay near VSS
+    lines = ["let sa_write_max_mv = 0"]
+    for n in writes:
+        lines.append(f"let window = (time ge {rise(n):.2f}n) * (time lt {rise(n + 1):.2f}n)")
+        for out in outputs:
+            lines.append(f"let sa_write_max_mv = max(sa_write_max_mv, vecmax(v({out}) * window) * 1000)")
+    return lines + ["let sa_write_max_pct = sa_write_max_mv / vhigh / 10",
+                    "print sa_write_max_mv", "print sa_write_max_pct"]
+
+
 def active():
     """Alternating writes and reads; every write flips its cells and every read moves Q; two idle cycles end it."""
     x = 0xA5A5
@@ -305,33 +366,10 @@ def active():
     preset = {w: 0 for w in range(WORDS)}
     preset[5], preset[10] = y, x
     first, last = 1, 8
-    wl_any = "max(" * 16 + "0" + "".join(f", v(xdut.wl{r}))" for r in range(16))
-    wl_count = " + ".join(f"(v(xdut.wl{r}) > {{vdd/2}} ? 1 : 0)" for r in range(16))
-    probes = ["* bench probes, outside the macro: the highest wordline and the count of wordlines above VDD/2",
-              f"BWLANY WLANY 0 V={wl_any}",
-              f"BWLCNT WLCNT 0 V={wl_count}"]
     tail = [f"meas tran i_avg avg i(vdd) from={rise(first):.2f}n to={rise(last + 1):.2f}n",
-             "let i_active_ua = -i_avg * 1e6",
-             "print i_active_ua",
-             "meas tran wl_overlap_max max v(wlcnt)",
-             "print wl_overlap_max",
-             "let above = v(wlany) gt vhalf",
-             "let points = length(above)",
-             "let edges = above[1,points-1] gt above[0,points-2]",
-             "let t = time[1,points-1]",
-             "let wl_pulses_min = 100",
-             "let wl_pulses_max = 0",
-             "let wl_pulses_idle = 0"]
-    for n in range(1, len(cycles)):
-        count = f"pulses_c{n}"
-        tail += [f"let window = edges * (t ge {rise(n):.2f}n) * (t lt {rise(n + 1):.2f}n)",
-                 f"let {count} = mean(window) * length(window)"]
-        if cycles[n][0]:
-            tail += [f"let wl_pulses_min = min(wl_pulses_min, {count})",
-                     f"let wl_pulses_max = max(wl_pulses_max, {count})"]
-        else:
-            tail += [f"let wl_pulses_idle = wl_pulses_idle + {count}"]
-    tail += ["print wl_pulses_min", "print wl_pulses_max", "print wl_pulses_idle"]
+            "let i_active_ua = -i_avg * 1e6",
+            "print i_active_ua"]
+    tail += pulse_checks(cycles)
     # Q must hold through every write after the first read, and through idle cycles
     tail += ["let q_hold_errors = 0", "let q_hold_max_dv_mv = 0"]
     for n in range(3, len(cycles)):
@@ -345,49 +383,47 @@ def active():
                      f"let q_hold_max_dv_mv = max(q_hold_max_dv_mv, abs({after} - {before}) * 1000)",
                      f"let q_hold_errors = q_hold_errors + ((abs({after} - {before})) gt vhalf)"]
     tail += ["print q_hold_errors", "print q_hold_max_dv_mv"]
-    # In a write the isolation devices are on, so a latch node follows the driven bitline down;
-    # the SA outputs into the Q latch must stay far below its threshold
-    tail += ["let sa_write_max_mv = 0"]
-    for n, (ce, we, *_) in enumerate(cycles):
-        if ce and we:
-            tail.append(f"let window = (time ge {rise(n):.2f}n) * (time lt {rise(n + 1):.2f}n)")
-            for bit in range(WIDTH):
-                for out in (f"xdut.sq{bit}", f"xdut.sqb{bit}"):
-                    tail.append(f"let sa_write_max_mv = max(sa_write_max_mv, vecmax(v({out}) * window) * 1000)")
-    tail += ["print sa_write_max_mv"]
+    tail += sa_write_checks(cycles, [f"xdut.{side}{bit}" for bit in range(WIDTH) for side in ("sq", "sqb")])
     text = deck("active: alternating writes and reads at 50 MHz, supply current, wordline pulses and Q hold",
                 cycles, preset, tail, extra_save=["i(vdd)", "v(WLANY)", "v(WLCNT)"]
-                + [f"v(xdut.{side}{bit})" for bit in range(WIDTH) for side in ("sq", "sqb")], probes=probes)
+                + [f"v(xdut.{side}{bit})" for bit in range(WIDTH) for side in ("sq", "sqb")],
+                probes=wordline_probes())
     (HERE / "active.sp").write_text(text)
 
 
 SPLIT_MEASURES = """
+let sae_up = v(sae) gt vhalf
+if vecmax(sae_up) < 0.5
+  echo "error: SAE never rises"
+  quit 1
+end
 meas tran t_sae when v(sae)=vhalf rise=1
-meas tran bl15 find v(bl15) when v(sae)=vhalf rise=1
-meas tran blb15 find v(blb15) when v(sae)=vhalf rise=1
-meas tran bl14 find v(bl14) when v(sae)=vhalf rise=1
-meas tran blb14 find v(blb14) when v(sae)=vhalf rise=1
+meas tran bl15_sae find v(bl15) when v(sae)=vhalf rise=1
+meas tran blb15_sae find v(blb15) when v(sae)=vhalf rise=1
+meas tran bl14_sae find v(bl14) when v(sae)=vhalf rise=1
+meas tran blb14_sae find v(blb14) when v(sae)=vhalf rise=1
 meas tran t_wl when v(wl0)=vhalf rise=1
 meas tran sqb15 find v(sqb15) at=3.4n
 meas tran sq14 find v(sq14) at=3.4n
-let split_read0_mv = (blb15 - bl15) * 1000
-let split_read1_mv = (bl14 - blb14) * 1000
+let split_read0_mv = (blb15_sae - bl15_sae) * 1000
+let split_read1_mv = (bl14_sae - blb14_sae) * 1000
 let bl_split_mv = min(split_read0_mv, split_read1_mv)
 let sa_resolved = (sqb15 gt vhalf) + (sq14 gt vhalf)
 let t_wl_to_sae_ps = (t_sae - t_wl) * 1e12
 * sense-amplifier coupling: while the isolation devices are on, the latch pair's gate capacitance pulls
 * the high bitline after the falling one; its droop at SAE, the part added during SAE's rise, and the
 * droop as a share of the low bitline's swing
-let droop_read0_mv = (vhigh - blb15) * 1000
-let droop_read1_mv = (vhigh - bl14) * 1000
+* The values at SAE are named *_sae: a vector named bl15 would hide the node v(bl15) below.
+let droop_read0_mv = (vhigh - blb15_sae) * 1000
+let droop_read1_mv = (vhigh - bl14_sae) * 1000
 let droop_at_sae_mv = max(droop_read0_mv, droop_read1_mv)
-let droop_share_pct = max(droop_read0_mv / (vhigh - bl15), droop_read1_mv / (vhigh - blb14)) / 10
+let droop_share_pct = max(droop_read0_mv / (vhigh - bl15_sae), droop_read1_mv / (vhigh - blb14_sae)) / 10
 let vtenth = vhigh / 10
 meas tran t_sae_start when v(sae)=vtenth rise=1
 let before = (time ge t_wl) * (time le t_sae_start)
 let blb15_pre = vecmin(v(blb15) + (1 - before) * 10)
 let bl14_pre = vecmin(v(bl14) + (1 - before) * 10)
-let droop_during_sae_mv = max((blb15_pre - blb15) * 1000, (bl14_pre - bl14) * 1000)
+let droop_during_sae_mv = max((blb15_pre - blb15_sae) * 1000, (bl14_pre - bl14_sae) * 1000)
 meas tran t_rwl when v(rwl)=vhalf rise=1
 meas tran t_det when v(xtim.det)=vhalf rise=1
 meas tran rbl_at_det find v(rbl) when v(xtim.det)=vhalf rise=1
@@ -433,7 +469,7 @@ def split():
            "XCY CYC CYS VDD 0 sg13g2_buf_4",
            "",
            "* self-timed core and row decoder",
-           "Xtim CYC 0 RBL RWL WLEN WEN SAE PCHB VDD 0 fb_ctrl_timing",
+           "Xtim CYC 0 RBL RWL WLEN WEN SAE ISO PCHB VDD 0 fb_ctrl_timing",
            "Xdec 0 0 0 0 WLEN " + " ".join(f"WL{r}" for r in range(WORDS)) + " RWL VDD 0 fb_rowdec",
            "",
            "* extracted array with its replica column",
@@ -443,19 +479,20 @@ def split():
            "* replica column periphery",
            "Xpre_r RBL VDD PCHB VDD fb_precharge",
            "Xwd_r RBL VDD 0 0 VDD 0 fb_wdrv",
-           "Xsa_r RBL VDD 0 SAQR SAQBR VDD 0 fb_sa",
+           "Xsa_r RBL VDD 0 0 SAQR SAQBR VDD 0 fb_sa",
            "",
            "* every column's periphery; the two read columns drive Q latches"]
     for c in range(WIDTH):
         out += [f"Xpre{c} BL{c} BLB{c} PCHB VDD fb_precharge",
                 f"Xwd{c} BL{c} BLB{c} 0 WEN VDD 0 fb_wdrv",
-                f"Xsa{c} BL{c} BLB{c} SAE SQ{c} SQB{c} VDD 0 fb_sa"]
+                f"Xsa{c} BL{c} BLB{c} SAE ISO SQ{c} SQB{c} VDD 0 fb_sa"]
     out += ["Xq14 SQ14 SQB14 Q14 VDD 0 fb_ctrl_qlatch",
             "Xq15 SQ15 SQB15 Q15 VDD 0 fb_ctrl_qlatch",
             "",
             "* estimated wire loads of the periphery, which is not drawn",
             "Cpchb PCHB 0 8f",
             "Csae SAE 0 8f",
+            "Ciso ISO 0 8f",
             "Cwen WEN 0 8f",
             "",
             "* every cell preset: the read row, and 15 cells of the opposite data in the read columns",
@@ -577,10 +614,10 @@ def budget():
     out += ["VBLSB BLB15 0 {vdd}",
             "Xcpre BLS BLB15 VDD VDD fb_precharge",
             "Xcwd BLS BLB15 0 0 VDD 0 fb_wdrv",
-            "Xcsa BLS BLB15 0 SQ SQB VDD 0 fb_sa",
+            "Xcsa BLS BLB15 0 0 SQ SQB VDD 0 fb_sa",
             "Xrpre RBLS VDD VDD VDD fb_precharge",
             "Xrwd RBLS VDD 0 0 VDD 0 fb_wdrv",
-            "Xrsa RBLS VDD 0 RSQ RSQB VDD 0 fb_sa"]
+            "Xrsa RBLS VDD 0 0 RSQ RSQB VDD 0 fb_sa"]
     out += preset_ic(preset, "xarr")
     out += ["",
             ".save i(VBLC) i(VRBLC) i(VBLBL) i(VSW) i(VRSW)",

@@ -14,23 +14,25 @@ Vdd vdd 0 {vdd}
 
 * bitlines
 * Each level is reached through 10k, so the ramp looks like a cell discharge and
-* has settled to well under 0.1 mV by the time SAE rises.
-Vbl  bl_src  0 pwl(0 {vdd} 1n {vdd} 1.5n {vdd-vcm+split/2})
-Vblb blb_src 0 pwl(0 {vdd} 1n {vdd} 1.5n {vdd-vcm-split/2})
+* has settled to under 0.1 mV by the time SAE rises (6.5 time constants).
+Vbl  bl_src  0 pwl(0 {vdd} 0.2n {vdd} 0.7n {vdd-vcm+split/2})
+Vblb blb_src 0 pwl(0 {vdd} 0.2n {vdd} 0.7n {vdd-vcm-split/2})
 Rbl  bl_src  bl  10k
 Rblb blb_src blb 10k
 Cbl  bl  0 20f
 Cblb blb 0 20f
 
-* SAE from the macro's own last two driver stages (fb_ctrl_timing), fed by a kit buffer and
-* loaded by the other 15 sense amplifiers (about 5 fF each) and wire
-Vsen sae_in 0 pwl(0 0 3n 0 3.05n {vdd})
+* SAE and ISO from the macro's own last driver stages (fb_ctrl_timing, a read), fed by a kit buffer and
+* loaded by the other 15 sense amplifiers and wire
+Vsen sae_in 0 pwl(0 0 2n 0 2.05n {vdd})
 XSAEB saer sae_in vdd 0 sg13g2_buf_2
-XSAE1 saer saeb vdd 0 fb_ctrl_inv wn=0.6u wp=1.2u
+XSAE1 saer saeb vdd 0 fb_ctrl_inv wn=0.8u wp=1.6u
 XSAE2 saeb sae vdd 0 fb_ctrl_inv wn=2u wp=4u
-Csae sae 0 90f
+XISO saeb vdd iso vdd 0 fb_ctrl_nand2 wn=1u wp=3u
+Csae sae 0 50f
+Ciso iso 0 34f
 
-Xdut bl blb sae q qb vdd 0 fb_sa
+Xdut bl blb sae iso q qb vdd 0 fb_sa
 
 * Q latch
 .subckt nor2 Y A B VDD VSS
@@ -59,7 +61,7 @@ set hi = 0.06
 * both ends of the range must resolve their own way
 alterparam split = $hi
 reset
-tran 1p 4.5n 0 5p
+tran 1p 3.5n 0 5p
 let vsup = v(vdd)[0]
 set vsup = "$&vsup"
 let swing = v(q)[length(v(q))-1] - v(qb)[length(v(qb))-1]
@@ -69,20 +71,20 @@ if swing < 0.5 * $vsup
 end
 alterparam split = $lo
 reset
-tran 1p 4.5n 0 5p
+tran 1p 3.5n 0 5p
 let swing = v(qb)[length(v(qb))-1] - v(q)[length(v(q))-1]
 if swing < 0.5 * $vsup
   echo "error: QB does not win at split = $lo"
   quit 1
 end
 
-* bisection, 120 mV / 2^12 = 0.03 mV
-repeat 12
+* bisection, 120 mV / 2^10 = 0.12 mV
+repeat 10
   let mid = ($lo + $hi) / 2
   set mid = "$&mid"
   alterparam split = $mid
   reset
-  tran 1p 4.5n 0 5p
+  tran 1p 3.5n 0 5p
   let swing = v(q)[length(v(q))-1] - v(qb)[length(v(qb))-1]
   if swing > 0
     set hi = "$mid"

@@ -16,23 +16,31 @@ Xcell bl blb wl vdd 0 fb_bitcell
 * preset Q high, the state that the BL ramp must flip
 .ic v(xcell.q)={vdd} v(xcell.qb)=0
 
-.save v(bl) v(blb) v(xcell.q) v(xcell.qb)
+.save v(vdd) v(bl) v(blb) v(xcell.q) v(xcell.qb)
 
 .control
 set num_threads=1
 tran 1n 10400n 0 2n
+let vhalf = v(vdd)[0] / 2
 
 * starting states
 meas tran q_before_bl_write_v find v(xcell.q) at=9n
 meas tran qb_before_blb_write_v find v(xcell.qb) at=5190n
 meas tran q_after_blb_write_v find v(xcell.q) at=10390n
 
+* A lost preset would count as a flip from the start of the BL ramp, so it stops the run.
+if q_before_bl_write_v < vhalf
+  echo "error: Q is not at its preset (high) before the BL ramp"
+  quit 1
+end
+
 * highest bitline voltage seen with the cell flipped, inside each ramp
-* A cell that never flips reads 0 mV rather than voiding the run.
+* A cell that never flips reads 0 mV rather than voiding the run. So does the BLB direction when
+* the BL ramp left QB low, because there is then nothing for it to write.
 let bl_ramp = (time gt 10n) * (time lt 5010n)
 let blb_ramp = (time gt 5200n) * (time lt 10200n)
 let bl_flipped = bl_ramp * (v(xcell.q) lt v(xcell.qb))
-let blb_flipped = blb_ramp * (v(xcell.qb) lt v(xcell.q))
+let blb_flipped = blb_ramp * (v(xcell.qb) lt v(xcell.q)) * (qb_before_blb_write_v gt vhalf)
 let write_margin_bl_mv = 1000 * vecmax(v(bl) * bl_flipped)
 let write_margin_blb_mv = 1000 * vecmax(v(blb) * blb_flipped)
 let write_margin_mv = write_margin_bl_mv

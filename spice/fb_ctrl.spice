@@ -56,8 +56,8 @@ Xsk SK S CKB CKI VDD VSS fb_ctrl_tg
 .ends fb_ctrl_dff
 
 * clock gate: latch transparent while CK is low, so EN must settle before CK rises
-* ENL is the latched enable, held from CK rising until CK falls.
-.subckt fb_ctrl_icg EN CK CKB GCK ENL VDD VSS wn=1u wp=2u
+* ENL is the latched enable, held from CK rising until CK falls; L is the latch node itself.
+.subckt fb_ctrl_icg EN CK CKB GCK ENL L VDD VSS wn=1u wp=2u
 Xt EN L CKB CK VDD VSS fb_ctrl_tg
 Xl0 L LB VDD VSS fb_ctrl_inv
 Xl1 LB LK VDD VSS fb_ctrl_inv wn=0.15u wp=0.15u lengthn=0.26u lengthp=0.26u
@@ -99,7 +99,7 @@ Xd OUTB Q VDD VSS fb_ctrl_inv wn=0.6u wp=1.2u
 .ends fb_ctrl_qlatch
 
 * self-timed core: replica detector, done latch, wordline, write and sense enables, precharge
-.subckt fb_ctrl_timing CYC WEQ RBL RWL WLEN WEN SAE PCHB VDD VSS
+.subckt fb_ctrl_timing CYC WEQ RBL RWL WLEN WEN SAE ISO PCHB VDD VSS
 Xcycb CYC CYCB VDD VSS fb_ctrl_inv
 Xweb WEQ WEQB VDD VSS fb_ctrl_inv
 
@@ -113,7 +113,8 @@ Xdl4 DL_4 DL_5 VDD VSS fb_ctrl_inv wn=0.2u wp=0.4u lengthn=0.3u lengthp=0.3u
 Xdl5 DL_5 WLGO VDD VSS fb_ctrl_inv wn=0.2u wp=0.4u lengthn=0.3u lengthp=0.3u
 
 * replica detector and done latch
-* The detector trips well above mid-rail (wide PMOS), so RBL needs only a modest drop.
+* Skewed high (wide PMOS), but RBL falls faster than the detector switches: its output passes
+* mid-rail only once RBL is 0.8 to 0.9 V down, so the bitlines are near full swing at SAE.
 Xdet RBL DET VDD VSS fb_ctrl_inv wn=0.3u wp=1.2u
 * cleared by CYC low, never by CLK directly, so WLEN cannot glitch at the falling edge
 Xdn0 CYCB DONEB DONE VDD VSS fb_ctrl_nor2
@@ -127,8 +128,12 @@ Xwe1 WENB WEN VDD VSS fb_ctrl_inv wn=2u wp=4u
 
 * sense enable, reads only, held to the end of the CLK-high phase
 Xsa0 DONEB WEQ SAER VDD VSS fb_ctrl_nor2 wn=0.4u wp=0.8u
-Xsa1 SAER SAEB VDD VSS fb_ctrl_inv wn=0.6u wp=1.2u
+Xsa1 SAER SAEB VDD VSS fb_ctrl_inv wn=0.8u wp=1.6u
 Xsa2 SAEB SAE VDD VSS fb_ctrl_inv wn=2u wp=4u
+
+* sense-amplifier isolation: off with SAE in a read, off for the whole of a write
+* Taken from SAEB, the same stage as SAE, so the bitlines are cut off before the tail turns on.
+Xiso SAEB WEQB ISO VDD VSS fb_ctrl_nand2 wn=1u wp=3u
 
 * precharge restart: after done, after the far end of RWL is low, and in a read after SAE is up
 Xrw RWL RWLL VDD VSS fb_ctrl_inv
@@ -142,8 +147,8 @@ Xpc1 PCB PCHB VDD VSS fb_ctrl_inv wn=2u wp=4u
 .subckt fb_ctrl
 + CLK CE WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7
 + D6 D5 D4 D3 D2 D1 D0 AL3 AL2 AL1 AL0 DL15 DL14 DL13 DL12 DL11
-+ DL10 DL9 DL8 DL7 DL6 DL5 DL4 DL3 DL2 DL1 DL0 WLEN WEN PCHB SAE RBL
-+ RWL SQ15 SQB15 SQ14 SQB14 SQ13 SQB13 SQ12 SQB12 SQ11 SQB11 SQ10 SQB10 SQ9 SQB9 SQ8
++ DL10 DL9 DL8 DL7 DL6 DL5 DL4 DL3 DL2 DL1 DL0 WLEN WEN PCHB SAE ISO
++ RBL RWL SQ15 SQB15 SQ14 SQB14 SQ13 SQB13 SQ12 SQB12 SQ11 SQB11 SQ10 SQB10 SQ9 SQB9 SQ8
 + SQB8 SQ7 SQB7 SQ6 SQB6 SQ5 SQB5 SQ4 SQB4 SQ3 SQB3 SQ2 SQB2 SQ1 SQB1 SQ0
 + SQB0 Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1
 + Q0 VDD VSS
@@ -155,19 +160,20 @@ Xice CE CEI VDD VSS fb_ctrl_cbuf
 Xiwe WE WEI VDD VSS fb_ctrl_cbuf
 
 * cycle latch: CYC is CLK gated by CE, and clocks the address and WE flops
-Xcyc CEI CLKI CLKB CYC CEL VDD VSS fb_ctrl_icg wn=1u wp=2u
+Xcyc CEI CLKI CLKB CYC CEL CELAT VDD VSS fb_ctrl_icg wn=1u wp=2u
 
 * write enable, sampled once
-* The data-clock gate's latch is the only place where WE is sampled. The WE flop takes that
-* latch's held output, not the pin, so the data flops and the timing core always see the same
-* write, and a late WE edge cannot give a cycle with this cycle's data clock and the next one's WE.
-Xwen0 CEI WEI CEWEB VDD VSS fb_ctrl_nand2
+* CE is sampled only by the cycle latch: the data-clock gate takes that latch's node with WE.
+* WE is sampled only by the data-clock gate's latch, and the WE flop takes that latch's node,
+* not the pin, so the data flops and the timing core always see the same write, and a late
+* edge can at worst turn a write into a read, never mix two cycles.
+Xwen0 CELAT WEI CEWEB VDD VSS fb_ctrl_nand2
 Xwen1 CEWEB CEWE VDD VSS fb_ctrl_inv
-Xgckd CEWE CLKI CLKB GCKD WEL VDD VSS fb_ctrl_icg wn=1.5u wp=3u
-Xwe WEL CYC WEQ VDD VSS fb_ctrl_dff
+Xgckd CEWE CLKI CLKB GCKD WEL WELAT VDD VSS fb_ctrl_icg wn=1.5u wp=3u
+Xwe WELAT CYC WEQ VDD VSS fb_ctrl_dff
 
 * self-timed cycle
-Xtim CYC WEQ RBL RWL WLEN WEN SAE PCHB VDD VSS fb_ctrl_timing
+Xtim CYC WEQ RBL RWL WLEN WEN SAE ISO PCHB VDD VSS fb_ctrl_timing
 
 * address flops, clocked only in active cycles
 Xia0 A0 AI0 VDD VSS fb_ctrl_ibuf

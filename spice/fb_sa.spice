@@ -1,9 +1,11 @@
 * fb_sa: latch sense amplifier with PMOS bitline isolation
-.subckt fb_sa BL BLB SAE Q QB VDD VSS
+.subckt fb_sa BL BLB SAE ISO Q QB VDD VSS
 
-* isolation
-XISO0 BL  SAE SBL  VDD sg13_lv_pmos w=0.5u l=0.13u
-XISO1 BLB SAE SBLB VDD sg13_lv_pmos w=0.5u l=0.13u
+* isolation, off while ISO is high
+* ISO rises with SAE in a read and stays high through a write, so the driven bitline never
+* reaches the latch nodes and both outputs stay low in writes.
+XISO0 BL  ISO SBL  VDD sg13_lv_pmos w=0.5u l=0.13u
+XISO1 BLB ISO SBLB VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * latch
 * The NMOS pair sets the offset, so it gets the area (4u x 0.4u, 4.5 to 6.6 mV sigma).
@@ -17,8 +19,9 @@ XP1 SBLB SBL  VDD  VDD sg13_lv_pmos w=1u l=0.13u
 XTAIL TAIL SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * outputs
-* Both latch nodes dip to about 0.55 V before they separate, so the inverters are
-* skewed low to keep the losing output under 0.2 V at ff.
+* While the tail turns on, the high latch node dips by about 0.3 V before the pair separates
+* (to 0.89 V at ff, 1.32 V, 105 C), so the inverters are skewed low to keep the losing output
+* near VSS. The bitlines are cut off by then and see none of the dip.
 XQN  Q  SBLB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XQP  Q  SBLB VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 XQBN QB SBL  VSS VSS sg13_lv_nmos w=0.6u l=0.13u

@@ -101,11 +101,12 @@ discharged when SAE rises; doc/error_budget.md explains why and what comes next.
 
 The project needs the sign-off command `signoff` (installed on the design machines and in CI),
 ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`,
-default /opt/eda/bin/python3) for the layout script, and Python 3 with numpy and pytest
-(`.ci/run` installs the last two). The decks name the kit's standard cells without including
-them; signoff supplies them from the kit under `$PDK_ROOT`. `make crossings` and `make budget`
-are recorded runs outside CI (doc/corner_crossings.md, doc/error_budget.md). Only a last line of SIGNOFF PASS from `signoff run` is signed
-off. Until then every unmet row and every part not built stands in `signoff/pending`, which
+default /opt/eda/bin/python3) for the layout script, and Python 3 with numpy, scipy (the model)
+and pytest (`.ci/run` installs these three). The decks name the kit's standard cells without
+including them; signoff supplies them from the kit under `$PDK_ROOT`. `make crossings`,
+`make budget` and `make tails` are recorded runs outside CI (doc/corner_crossings.md,
+doc/error_budget.md, doc/tails.md), and `make model CORNER=...` runs the model at one corner.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until then every unmet row and every part not built stands in `signoff/pending`, which
 `make test` prints.
 
 ## Ports
@@ -124,14 +125,19 @@ off. Until then every unmet row and every part not built stands in `signoff/pend
 
 CLK rises and the clock gates close on CE and on CE and WE. The address flops are clocked by
 CYC, which is CLK gated by CE, and the data flops by CLK gated by CE and WE, so idle cycles clock
-nothing. WE is sampled once, by the data-clock gate's latch; the WE flop takes that latch's held
-output. The input buffers carry two long-channel stages, so an input edge reaches the flops and
-gates later than the clock at every corner, which keeps the hold at the pins negative.
+nothing. Each input is sampled at one latch. CE is taken only by the cycle latch, and the
+data-clock gate takes that latch's node with WE. WE is taken only by the data-clock gate's
+latch, and the WE flop takes that latch's node. A CE edge too close to CLK can then at worst
+turn a write into a read. The input buffers carry two long-channel stages, so an input edge
+reaches the flops and gates later than the clock. The setup and hold bench shows the hold at the
+pins negative at ss 1.08 V and ff 1.32 V, each at -40 and 105 C, and the corner crossings add
+ss 1.32 V -40 C and ff 1.08 V 105 C (doc/corner_crossings.md).
 CYC turns precharge off at once and, after a delay that covers the address flops and the
 predecoder, raises WLEN, one wordline and RWL. The replica cells pull RBL down; the detector
-sets the done latch, which ends WLEN and, in a read only, raises SAE. The sense amplifiers
-isolate themselves from the bitlines and resolve, and their two outputs set or reset the Q
-latch. Precharge restarts once done is set, the far end of RWL is low and, in a read, SAE is up.
+sets the done latch, which ends WLEN and, in a read only, raises SAE. ISO rises with SAE and
+cuts the sense amplifiers off from the bitlines, and they resolve, and their two outputs set
+or reset the Q latch. In a write ISO stays high for the whole cycle, so the driven bitline never
+reaches the latch nodes and both outputs stay low. Precharge restarts once done is set, the far end of RWL is low and, in a read, SAE is up.
 Done, SAE and CYC clear only when CLK falls, so no second access can start in one cycle and Q
 moves only in a read. The cycle latch is the CE clock gate's own latch, which holds CE through
 the high phase; since done cannot clear while CYC is high, the access cannot restart and no
@@ -145,10 +151,11 @@ separate one-shot on the clock edge is used.
 | layout/ | `fb_array.py`, the klayout.db script that draws the cell and tiles the array (GDS into build/gds/), and `plot.py` for the two PNGs in doc/ |
 | benches/ | ngspice testbenches; the decks that hold the array are written by `benches/gen_decks.py`, their starting operating points (`*_op.txt`) by `benches/gen_op.py`; `crossings.py` runs the corner crossings |
 | tools/margin.py | butterfly-curve margin extractor used by the SNM bench |
+| model/ | the yield model (`flare_bank_model.py`), its signoff command (`run_model.py`) with its decks, and `tails.py` for `make tails` |
 | tests/ | pytest tests; `tests/cases/` holds the inputs the project writes |
-| signoff/ | `flare_bank.toml` (the macro: benches, cells, own rows, the circuit fault), `flare_bank_array.toml` (the drawn array: DRC, LVS, array standby, the layout fault), the locked limits, and `pending` |
+| signoff/ | `flare_bank.toml` (the macro: benches, cells, own rows, the two circuit faults), `flare_bank_array.toml` (the drawn array: DRC, LVS, array standby, the layout fault), the locked limits, and `pending` |
 | tests/faults/ | the planted faults, each a patch whose first lines say it is a deliberate test bug |
-| doc/ | error budget, design review findings, design failures, corner crossings, layout pictures |
+| doc/ | error budget, design review findings, design failures, corner crossings, margin tails, layout pictures |
 
 ## Layout
 
@@ -164,8 +171,12 @@ and bottom of the array holds the well and substrate ties.
 
 The replica column sits past column 15, where the wordlines stop. Its BLB-side track is tied to
 VDD, rows 0 to 3 are the active replica cells and the rest are idle. RWL enters at the decoder
-edge in Metal3 along the lower tap row and climbs the replica column in Metal2, so it crosses the
-array like a wordline. The GDS is built into build/gds/ by `make gds` and never committed.
+edge in Metal3 along the lower tap row and climbs the replica column in Metal2. It crosses the
+array with a wordline's load but not its resistance: a wordline is one poly line of 541 squares
+(about 3.7 kohm at tt), RWL a few tens of ohms of metal. The far end of a wordline lags RWL by
+12 to 20 ps at 50% of its rise, a share of the error budget (doc/error_budget.md, Wordline
+resistance). Extraction is capacitance only, so the split and access rows leave this lag out.
+The GDS is built into build/gds/ by `make gds` and never committed.
 
 ![cell](doc/fb_bitcell.png)
 
@@ -185,23 +196,50 @@ supply source, so the current figures exclude the bench cells.
 
 | bench | circuit | figures |
 |---|---|---|
-| pattern | whole macro: 16 checkerboard writes then 16 reads | bits_correct, rbl_drop_at_wlen_mv, preset_held, each word read |
+| pattern | whole macro: 16 checkerboard writes then 16 reads | bits_correct, rbl_drop_at_wlen_mv (signed: negative while RBL is above VDD), preset_held, each word read |
 | unique | whole macro: 16 writes of data unique to each address, 16 reads | bits_correct, preset_held |
 | access | whole macro: word 15 and word 0 of opposite data, read 0, then 15, then 0 | t_access_ns (slowest Q bit, both edges), sae_q_margin_ns |
 | standby | whole macro after four writes; CLK stopped low, then one read and CLK held high | i_standby_ua (the worse), standby_read_ok |
-| active | whole macro, alternating writes and reads, two idle cycles | i_active_ua, wordline pulses a cycle, Q hold, sa_write_max_mv |
+| active | whole macro, alternating writes and reads, two idle cycles | i_active_ua, wordline pulses a cycle, Q hold, sa_write_max_mv and sa_write_max_pct (largest SA output in writes) |
 | split | the whole extracted array with the replica column, every column's periphery, the real timing core, decoder and drivers; reads columns 15 and 14 against 15 cells of the opposite data | bl_split_mv, sa_resolved, V_det, t_drv, droop_at_sae_mv |
-| write_slack | one column of schematic cells with the real write path and replica timing, the other columns as loads | write_slack_ps, pulse and flip times |
-| setup_hold | fb_ctrl, fb_rowdec, the replica column and one column; bisection on CE, WE, A0 and D0, both edges, and a write just after a read | setup_ns, hold_ns (hold positive means the input must stay after CLK) |
+| write_slack | one column of schematic cells with the real write path and replica timing, the other columns as loads | write_slack_ps (rows on its smallest sample, mean and sigma), wl_closed, pulse and flip times |
+| setup_hold | fb_ctrl, fb_rowdec, the replica column and one column; bisection on CE, WE, A0 and D0, both edges, and a write just after a read; CE is checked on CYC and on the data clock | setup_ns, hold_ns (hold positive means the input must stay after CLK), preset_held |
 | snm | fb_bitcell, two half-cell curves, then tools/margin.py | read_snm_mv (smaller lobe) and both lobes |
 | wm | fb_bitcell, each bitline swept down in turn | write_margin_mv (smaller direction) and both |
-| offset | fb_sa with 20 fF bitlines, SAE from fb_ctrl_timing's driver stages, Q latch loads; bisection | sa_offset_mv |
+| offset | fb_sa with 20 fF bitlines, SAE and ISO from fb_ctrl_timing's driver stages, Q latch loads; bisection to 0.12 mV | sa_offset_mv |
 | budget | single cells, leaking cells, and BL15 and RBL of the extracted array swept down | I_cell, I_rep, I_leak15, C_BL, C_RBL |
 | array_standby | the extracted array alone, bitlines held by their precharge, wordlines low | i_standby_ua, preset_held |
+| wl_rc | fb_rowdec driving WL0 as 16 sections of the kit's salicided poly resistor with 16 cells, beside RWL and a one-node copy of WL0 | the far end's lag behind RWL and the near end, the split the far cell loses |
+| model | command bench (model/run_model.py): cell and replica sweeps, a cut of the extracted array, the detector-to-SAE chain, the nominal split deck, and the snm, wm and offset decks under mismatch at 1.08, 1.20 and 1.32 V | split_error_pct, interval_error_pct, trip_split_error_pct, bit failure and macro yield with their bands |
+| tails | command bench for `make tails`: many mismatch samples of the snm and wm decks | doc/tails.md |
 
 The offset bench holds both bitlines near VDD, at half the error budget's smallest split, which
 is where an offset could decide a read. In today's macro the low bitline is close to VSS when
 SAE rises, so there the split is far larger than any offset.
+
+## Yield model
+
+`model/flare_bank_model.py` predicts the read split, the bit-failure probability and the macro
+yield from block runs at one corner, which `model/run_model.py` makes through signoff as the
+command bench `model`. The split follows the column's real discharge, because the bitlines are
+far from linear at sense enable. The selected cell's current, swept against wordline and
+bitline voltage on a schematic cell, less the leakage of the fifteen unselected cells, is
+integrated into the bitline's charge curve from the wordline's rise. The charge curve comes from
+a cut of the extracted array (row 0, column 15 and the replica column) discharged along the
+predicted waveform, since the sense amplifier's nodes behind the isolation devices load a fast
+discharge less than a slow one. RBL is integrated the same way under its four replica cells,
+and a run of the detector, done latch and SAE driver on that predicted RBL gives the trip and
+SAE times. Nothing is read from the split bench, which the model runs only to compare with.
+
+A bit fails when its read SNM falls below 40 mV, its write margin below 150 mV, or its split
+below its sense amplifier's offset, the floors of the specification at 1.08 V; the three terms
+are added as a union bound, and the macro yield is that of 256 bits. The two SNM lobes and the
+two write directions are each fitted as a joint Gaussian, and the offset as a Gaussian, with
+95% bands on each mean and sigma from the sample count. At 1.08 V the model draws the snm, wm
+and offset decks with the seeds and counts of the locked rows (50, 50 and 30), so its SNM and
+write-margin samples are the rows' own; its offset search stops at 1.9 mV instead of the
+bench's 0.12 mV. At 1.20 and 1.32 V it draws 20, 20 and 10, with wider bands. `make tails`
+compares the fitted tails with 2,000 counted samples (doc/tails.md).
 
 ## CPU time
 
@@ -249,10 +287,10 @@ estimate with this run's run times put the end of the run no earlier.
 
 ## What is not built yet
 
-The Python yield model, the SystemVerilog pointer controller with its cocotb bench, its reset
-test, its OpenROAD flow and its co-simulation with the transistor bench, the circuit fault that
-must move a figure of the model, the logic fault, the inverse-pattern make target, the datasheet,
-the energy table by block and the per-pixel configuration register are not built. Each stands in
-`signoff/pending`. The periphery (decoder, precharge, write drivers, sense amplifiers and
-control) is not drawn; it is simulated as schematics with estimated wire loads on PCHB, SAE and
-WEN.
+The SystemVerilog pointer controller with its cocotb bench, its reset test, its OpenROAD flow
+and its co-simulation with the transistor bench, the logic fault, the inverse-pattern make
+target, the datasheet, the energy table by block and the per-pixel configuration register are
+not built. Each stands in `signoff/pending`. The periphery (decoder, precharge, write drivers,
+sense amplifiers and control) is not drawn; it is simulated as schematics with estimated wire
+loads on PCHB, SAE, ISO and WEN. The wordlines are not strapped, and their poly resistance is
+counted in the error budget only.

@@ -45,6 +45,7 @@ junctions, the same precharge block, a dummy write driver and a dummy sense ampl
 | replica timing spread, 3 sigma | at most 20% of the nominal split | not measured apart yet; t_rbl has a sigma of 5.6 ps at ss (mean 212 ps) and 4.4 ps at sf (mean 164 ps), read from the split logs of CI's run of commit fe65c31 |
 | cell current spread, 3 sigma | at most 35% of the nominal split | not measured apart yet; with the bitline nearly at VSS at sense enable, the split's own sigma is 17 mV at ss and 30 mV at sf (same logs) |
 | sense-amplifier coupling (high bitline droop at SAE) | at most 10% of the nominal split | 6.2 to 8.5% of the low bitline's swing (66 to 100 mV at SAE, largest at ff; same `make budget` run) |
+| far-end lag of the poly wordline | none yet | 55 to 108 mV of the 180 mV split, largest at ff (see Wordline resistance) |
 | nominal split at the worst corner | at least 180 mV | 932 mV at sf_1v08_m40C |
 | smallest split under mismatch, over offset sigma | at least 5 (about 7 planned) | 863.7 mV over 5.84 mV, 148, on the extracted array (140 of 150 samples of the same run; 10 ran past the bench's time limit) |
 
@@ -53,8 +54,63 @@ connect both bitlines to the latch, and the latch pair's NMOS (4 x 0.4 um, on wi
 high) couples the high side through its channel to the falling side and the tail node. The high
 bitline then follows the low one by 6 to 9% of its swing. It is a loss of gain, not an offset,
 so it scales with the split: at the budget's 180 mV it would take 11 to 15 mV. Nothing is added
-while SAE rises (`droop_during_sae_mv` is 0 at every corner), so the tail does not turn on
-before the isolation is off. The split bench prints the droop at SAE and the share.
+while SAE rises. ISO, which turns the isolation devices off, is taken from the same stage as
+SAE, so the bitlines are cut off before the tail turns on, and the high bitline recovers 17 mV
+at ss and 25 mV at ff during SAE's rise (`droop_during_sae_mv` of -16.8 and -25.0 mV, nominal
+split runs at ss_1v08_m40C and ff_1v32_105C). An earlier version of the bench printed 0 here at
+every corner because its measure read a stored value instead of the node (see the design
+failures). The split bench prints the droop at SAE, the share and the droop during SAE's rise.
+
+## Wordline resistance
+
+Each wordline is one GatPoly line, 0.13 um wide, across the 16 cells (70.4 um, 541.5 squares),
+contacted through a short pad at the decoder edge. The extraction is capacitance only, so every
+bench that holds the extracted array sees WL0 as a single node, and the far column's access gates
+rise with the driver. RWL runs in Metal3 and Metal2 (about 35 ohm), so the replica does not
+follow the wordline's RC either.
+
+The wl_rc bench measures what this leaves out. fb_rowdec, selected by address 0 and a WLEN pulse
+from kit buffers, drives WL0 through 16 sections of the kit's salicided poly resistor (rsil,
+whose sheet resistance follows the corner's res setting and whose temperature coefficient
+follows the temperature), with one cell holding data on each section and the extracted 7.64 fF
+of wire spread along the line. RWL has its own driver, the replica cells and its extracted
+9.23 fF of wire. A second decoder drives a copy of WL0 as the macro benches see it, with the same
+gates and wire on one node. The far cell and its copy each discharge a 24 fF bitline, and the
+bench prints how far the far cell's bitline lags when the copy's is 180 mV down. The rsil model
+widens a line by 0.02 um, so we hand it 0.02 um less than drawn and it sees the drawn squares,
+as the kit's extraction data do (7.0 ohm a square at 0.13 um).
+
+| corner | line (kohm) | far end after the one-node WL0, rise at 50% / 90% (ps) | after RWL, rise (ps) | after RWL, fall (ps) | slope (mV/ps) | slope x lag (mV) | split lost at 180 mV (mV) |
+|---|---|---|---|---|---|---|---|
+| tt_1v20_27C | 3.68 | 21.8 / 57.0 | 14.6 / 34.6 | 8.1 / 29.8 | 3.10 | 68 / 177 | 87 |
+| ss_1v08_m40C | 3.33 | 18.9 / 45.0 | 12.0 / 18.8 | 0.3 / 11.2 | 1.74 | 33 / 78 | 55 |
+| ss_1v08_m40C at 105 C | 5.22 | 29.8 / 75.7 | 20.2 / 45.1 | 9.7 / 37.2 | 1.71 | 51 / 130 | 75 |
+| ff_1v32_105C | 3.94 | 24.6 / 66.6 | 17.7 / 47.7 | 13.2 / 42.5 | 4.39 | 108 / 292 | 108 |
+| sf_1v08_m40C | 2.92 | 17.1 / 42.0 | 11.8 / 22.3 | -0.6 / 9.3 | 1.91 | 33 / 80 | 59 |
+| fs_1v08_105C | 4.58 | 26.7 / 68.8 | 16.4 / 37.9 | 11.9 / 41.2 | 2.42 | 65 / 166 | 78 |
+
+The line's resistance is measured to the far column's gates. A fall lag is taken at 50% and at
+10% of VDD. The slope is I_cell / C_BL from the budget bench, taken with the bitline at VDD, so
+it is a few percent high at a 180 mV split. The split and access rows run on the
+capacitance-only extracted array and leave this share out.
+
+The last column is the share itself. When a far cell's one-node copy has split 180 mV, the far
+cell has lost 55 to 108 mV of it, a third to three fifths of the budget's nominal split. That is
+at least the product of the slope and the 50% lag, because the cell's current only grows as the
+wordline passes the access device's threshold, and a split of 180 mV is reached before the far
+end is at 90%. At ff the 180 mV take only about 40 ps of full cell current, which is why the
+share is largest there. Today's read fires with the low bitline close to VSS (a split of
+932 mV or more), so the lag should cost little there, though no macro bench has been run with
+the RC line. It does not fit the budget once the read is re-timed. Strapping the wordlines in metal, or giving RWL the wordline's RC and taking the
+precharge guard from the far end, must come first. The far end also falls up to 42 ps (to 10%
+of VDD) after RWL, which the precharge guard, taken from RWL, does not see.
+
+With the model's own width the line is 4.52 kohm at ss 105 C and the far cell loses 66 mV
+instead of 75 mV. Every figure above comes from runs on commit 312a226 with uncommitted changes:
+`signoff sim signoff/flare_bank.toml wl_rc --corner tt_1v20_27C,ss_1v08_m40C,ff_1v32_105C,sf_1v08_m40C,fs_1v08_105C`,
+the same with `--corner ss_1v08_m40C --at temp=105` (and `--at poly_width=0.13e-6` for the
+model's own width), and the budget bench at the same corners with `--samples 0` for the slope
+(I_cell 39.78 uA and C_BL 23.20 fF at ss 105 C; the other corners equal the block figures above).
 
 ## Where the first cut stands
 

@@ -158,3 +158,65 @@ xdut.xctrl.xcyc.gckb): ngspice's `print` truncates long column heads, and every 
 .nodeset syntax error. gen_op.py now reads the names and values from an ASCII raw file, and the
 split file lost a stray line for the time axis.
 
+
+## Model: the replica bitline ran ahead of the transistors
+The model's first replica bitline took its capacitance from a ramp of RBL with only its own
+precharge, write driver and sense amplifier, as the budget bench has it. At tt it put RBL 0.2 V
+lower than the split bench at the detector's trip, so the trip came early. Two loads were
+missing or wrong. The detector's gate hangs on RBL and its output swings the other way while
+RBL falls, about 4 of the line's 20 fF. And the sense amplifier's latch nodes sit behind the
+isolation devices, so they load a falling line less the faster it falls: the ramp gave 15 fF
+at 12 V/ns, and the budget's 200 mV in 1 ns gives 24 fF. The high bitline's droop behaves the
+same way (the coupling looked like 3.4 fF for a 0.4 ns fall and 5.4 fF for a 1.2 ns fall, and
+is zero in DC), so it is no capacitance either. The model now takes each line's charge against
+its voltage, and the droop against the low bitline, along the discharge it predicts, in a run
+of the extracted array cut to row 0, column 15 and the replica column, with the timing core on
+RBL and RWL. A first run with straight ramps gives the shape for the second. At tt the split at
+the trip then came within 0.3% of the split bench (study runs at tt outside signoff).
+
+## Model: the column run split the bitline pair before its ramp
+In the model's column run the released precharge kicked the floating BLB15 17 to 21 mV above
+BL15, which its source held at VDD, and the sense amplifier's path pulled the two together
+during the ramp; at ss the wordline was also still falling when the ramp began. The droop and
+the bitline's charge both carried these currents. In a read both bitlines are kicked alike.
+The ramp now starts 1 ns after the wordline pulse is switched off, BL15 and RBL start from
+BLB15's kicked level, and the run checks that the wordlines are down. At ss, -40 C the split at
+SAE went from 2.9% to 1.5% below the split bench and the split at the trip from 1.0% below to
+2.4% above (`signoff sim ... model --corner ss_1v08_m40C`, before and after).
+
+## Bitcell fault for the model: a narrow pull-down stays far from the limit
+With both pull-downs at the access width (0.30 um), the read SNM lobes at fs, 1.08 V, 105 C fell
+from about 165 mV to 143 and 136 mV with a sigma of 14.6 mV, still 6.6 sigma above the 40 mV
+floor, and the model's bit failure came out at 10^-10.9 (band up to 10^-6.8), under the 3.9 ppm
+that 256 bits at 99.9% allow. The read SNM hardly depends on the pull-down at this corner (even
+0.15 um leaves 123 mV without mismatch), so no pull-down slip reaches the limit. The planted
+fault draws the pull-ups with the pull-down's width and length (0.46/0.13 um) instead: the
+write margin at sf, 1.08 V, -40 C falls from about 300 mV to 188 mV (sigma 20 mV) and the bit
+failure to 10^-1.2. The narrow pull-down did move the model's agreement rows, because its swept
+cell no longer matched the drawn array: the split at the trip came out 19.5% off at fs. Both
+from `signoff sim ... model` in patched copies of the tree.
+
+## Sense-amplifier outputs moved 384 mV in writes
+The isolation devices were driven by SAE alone, so they stayed on through every write. The
+latch node on the driven side followed its bitline down to about |Vtp|, and its output inverter
+lifted SQ or SQB to 384 mV at sf, 1.08 V, -40 C (active bench), a third of the way to the Q
+latch's threshold. The isolation devices now have their own gate, ISO, which fb_ctrl_timing
+makes from SAEB and the latched WE: ISO rises with SAE in a read and stays high through a
+write. The largest output in writes is now 0.39 mV at the same corner (own row
+`sa_quiet_in_writes`, at most 10% of VDD).
+
+## CE sampled twice
+The cycle latch took CE, and the data-clock gate took CE and WE again two gates later, so a CE
+edge close to CLK could open one gate and not the other. The data-clock gate now takes the cycle
+latch's node with WE, and the WE flop the data-clock gate's node. A late CE can then only turn a
+write into a read or clock the data flops with no cycle, both harmless. The setup and hold
+bench's CE searches now check the data clock too, and at ss the data clock sets the CE setup:
+0.84 ns, up from 0.65 ns, against the 1.0 ns allowed.
+
+## Droop during SAE read a stored value
+The split bench measured the bitlines at SAE into vectors named bl15, blb15, bl14 and blb14. In
+ngspice's control language such a vector hides the node of the same name, so the later line that
+looked for extra droop during SAE's rise took the minimum of a constant and printed 0 at every
+corner, whatever the waveform did. The values at SAE are now named bl15_sae and so on, and a
+known-answer test feeds the measure a dip during SAE's rise in either column. The real figure
+is negative (the high bitline recovers while ISO cuts the latch off), so the conclusion held.
