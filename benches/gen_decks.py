@@ -222,11 +222,13 @@ def vhalf_lines():
     return [f"meas tran vhigh find v(clk) at={rise(0) + 5:.2f}n", "let vhalf = vhigh / 2"]
 
 
-def rbl_drop(count, rbl="xdut.rbl", wlen="xdut.wlen"):
-    """VDD less RBL at each of the count WLEN rises, and the largest of them. The drop is signed, so
-    RBL above VDD reads as a negative drop rather than 0."""
+def rbl_drop(count, until, rbl="xdut.rbl", wlen="xdut.wlen"):
+    """VDD less RBL at each of the count WLEN rises before until (ns), and the largest of them. The
+    drop is signed, so RBL above VDD reads as a negative drop rather than 0."""
     lines = ["* RBL must be back at VDD whenever a wordline pulse starts",
-             f"let up = v({wlen}) gt vhalf",
+             "* The inputs hold their last values, so the clock edge after the last cycle starts one",
+             "* more access; the count stops at that edge.",
+             f"let up = (v({wlen}) gt vhalf) * (time lt {until:.2f}n)",
              "let points = length(up)",
              "let wlen_rises = mean(up[1,points-1] gt up[0,points-2]) * (points - 1)",
              f"if abs(wlen_rises - {count}) > 0.5",
@@ -248,7 +250,7 @@ def pattern(data_of, title, name):
     expect = {w: data_of(w) for w in range(WORDS)}
     preset = {w: ~data_of(w) & 0xFFFF for w in range(WORDS)}
     active = sum(1 for ce, *_ in cycles if ce)
-    tail = rbl_drop(active) + read_checks(cycles, expect)
+    tail = rbl_drop(active, rise(len(cycles))) + read_checks(cycles, expect)
     text = deck(title, cycles, preset, tail, extra_save=["v(xdut.rbl)", "v(xdut.wlen)"])
     (HERE / f"{name}.sp").write_text(text)
 

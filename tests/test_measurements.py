@@ -303,16 +303,17 @@ def test_sa_write_max_needs_a_write_cycle():
         gen_decks.sa_write_checks([(0, 0, 0, 0), (1, 0, 5, 0)], ["xdut.sq0"])
 
 
-def rbl_deck(levels, count):
-    """WLEN rises at 31, 51 and 71 ns; RBL sits at levels[k] (V below VDD, negative above) around the k-th."""
+def rbl_deck(levels, count, until=85):
+    """WLEN rises at 31, 51 and 71 ns, and once more at 91 ns, after the bench's last cycle; RBL sits
+    at levels[k] (V below VDD, negative above) around the k-th rise, and 0.2 V low at the last."""
     nodes = wordlines([])
-    nodes["wlen"] = pulse(31, 33) + pulse(51, 53) + pulse(71, 73)
+    nodes["wlen"] = pulse(31, 33) + pulse(51, 53) + pulse(71, 73) + pulse(91, 93)
     rbl = []
-    for k, drop in enumerate(levels):
+    for k, drop in enumerate(list(levels) + [0.2]):
         start = 25 + 20 * k
         rbl += [(start, VDD - drop), (start + 15, VDD - drop)]
     nodes["rbl"] = rbl
-    return macro_deck(nodes, gen_decks.rbl_drop(count, rbl="xdut.rbl", wlen="xdut.wlen"))
+    return macro_deck(nodes, gen_decks.rbl_drop(count, until, rbl="xdut.rbl", wlen="xdut.wlen"), stop=100)
 
 
 @pytest.mark.parametrize("drops, worst", [((-0.015, 0.030, 0.010), 30),
@@ -329,10 +330,17 @@ def test_rbl_drop_fails_on_a_missing_wordline_start(tmp_path):
     assert "rbl_drop_at_wlen_mv" not in result.stdout
 
 
+def test_rbl_drop_counts_a_rise_past_the_window(tmp_path):
+    result = run(tmp_path, rbl_deck((0.0, 0.0, 0.0), 3, until=100))
+    assert failed(result)
+    assert "rbl_drop_at_wlen_mv" not in result.stdout
+
+
 def test_pattern_deck_uses_the_signed_drop(tmp_path, monkeypatch):
     monkeypatch.setattr(gen_decks, "HERE", tmp_path)
     gen_decks.pattern(gen_decks.checkerboard, "test", "pattern")
-    assert "\n".join(gen_decks.rbl_drop(32)) in (tmp_path / "pattern.sp").read_text()
+    drop = gen_decks.rbl_drop(32, gen_decks.rise(33))
+    assert "\n".join(drop) in (tmp_path / "pattern.sp").read_text()
 
 
 # split: the smaller of the two reads at SAE
