@@ -64,8 +64,9 @@ tails:
 	mv build/tails/tails.md doc/tails.md
 
 # each block's shortest bench at the crossings of the ranges, outside CI (doc/corner_crossings.md)
+CROSSING_JOBS ?= 2
 crossings:
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) benches/crossings.py --jobs $(CROSSING_JOBS)
 
 clean:
 	rm -rf build

@@ -48,10 +48,12 @@ SHORT = ["snm", "wm", "offset", "blk_precharge", "blk_wdrv", "blk_rowdec", "spli
 WIRED = ["blk_precharge", "blk_wdrv", "blk_rowdec", "write_slack"]
 
 # (label, corner handed to signoff, overrides, words for the table, benches)
+# The temperature is given even where the corner has it already: the setup and hold rows list
+# both temperatures, and signoff runs a row's own conditions unless --at overrides them.
 CROSSINGS = [
-    ("ss_1v32_m40C", "ss_1v08_m40C", {"vdd": 1.32}, "slow and cold at high supply",
+    ("ss_1v32_m40C", "ss_1v08_m40C", {"vdd": 1.32, "temp": -40}, "slow and cold at high supply",
      SHORT + ["setup_hold"]),
-    ("ff_1v08_105C", "ff_1v32_105C", {"vdd": 1.08}, "fast and hot at low supply",
+    ("ff_1v08_105C", "ff_1v32_105C", {"vdd": 1.08, "temp": 105}, "fast and hot at low supply",
      SHORT + ["setup_hold"]),
     ("ff_1v32_m40C", "ff_1v32_105C", {"temp": -40}, "fast and cold at high supply", SHORT),
     ("sf_1v32_m40C", "sf_1v08_m40C", {"vdd": 1.32}, "slow NMOS, fast PMOS, cold, high supply", SHORT),
@@ -325,6 +327,7 @@ def main(argv=None):
                       help="write the configuration and print the signoff commands, run nothing")
     mode.add_argument("--no-run", action="store_true",
                       help="rebuild the page from the runs already in build/crossings")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="runs at a time")
     args = parser.parse_args(argv)
 
     os.chdir(ROOT)
@@ -333,7 +336,7 @@ def main(argv=None):
     if args.dry_run:
         for job in jobs():
             print(" ".join(command(*job)))
-        print(f"# {len(jobs())} runs, {JOBS} at a time; {provenance(tree_state())}")
+        print(f"# {len(jobs())} runs, {args.jobs} at a time; {provenance(tree_state())}")
         return 0
 
     if args.no_run:
@@ -343,7 +346,7 @@ def main(argv=None):
     else:
         state = tree_state()
         MADE_BY.write_text(json.dumps(state, indent=1) + "\n")
-        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             list(pool.map(run_one, jobs()))
 
     rows, failures = table(figures_of)

@@ -21,8 +21,9 @@ def test_wires_are_crossed_against_the_devices():
 
 
 def test_setup_and_hold_and_the_writes_have_their_crossings():
-    assert crossing("ss_1v32_m40C")[1:3] == ("ss_1v08_m40C", {"vdd": 1.32})
-    assert crossing("ff_1v08_105C")[1:3] == ("ff_1v32_105C", {"vdd": 1.08})
+    # the temperature is named too, or the rows' own two temperatures would be run instead
+    assert crossing("ss_1v32_m40C")[1:3] == ("ss_1v08_m40C", {"vdd": 1.32, "temp": -40})
+    assert crossing("ff_1v08_105C")[1:3] == ("ff_1v32_105C", {"vdd": 1.08, "temp": 105})
     assert "setup_hold" in crossing("ss_1v32_m40C")[4]
     assert "setup_hold" in crossing("ff_1v08_105C")[4]
     assert crossing("sf_1v32_105C")[1:3] == ("sf_1v08_m40C", {"vdd": 1.32, "temp": 105})
