@@ -16,14 +16,16 @@ the timing and the split come from the extracted array with schematic periphery.
 
 | corner | I_cell (uA) | I_rep (uA) | I_leak15 (nA) | C_BL (fF) | C_RBL (fF) | V_det (mV) | t_rbl (ps) | t_drv (ps) | WL to SAE (ps) | split (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v20_27C | 74.48 | 74.48 | 0.085 | 24.02 | 24.02 | 891 | 117 | 295 | 426 | 1062 |
-| ss_1v08_m40C | 40.63 | 40.63 | 0.0005 | 23.31 | 23.31 | 890 | 208 | 458 | 682 | 985 |
-| ff_1v32_105C | 105.76 | 105.84 | 15.99 | 24.11 | 24.11 | 859 | 76 | 220 | 309 | 1074 |
-| sf_1v08_m40C | 46.00 | 46.00 | 0.001 | 24.06 | 24.06 | 808 | 162 | 364 | 538 | 932 |
-| fs_1v08_105C | 56.15 | 56.16 | 6.04 | 23.22 | 23.22 | 836 | 147 | 379 | 545 | 958 |
+| tt_1v20_27C | 74.48 | 74.48 | 0.085 | 24.02 | 24.02 | 891 | 117 | 300 | 431 | 1051 |
+| ss_1v08_m40C | 40.63 | 40.63 | 0.0005 | 23.31 | 23.31 | 890 | 208 | 472 | 697 | 979 |
+| ff_1v32_105C | 105.76 | 105.84 | 15.99 | 24.11 | 24.11 | 859 | 76 | 222 | 310 | 1054 |
+| sf_1v08_m40C | 46.00 | 46.00 | 0.001 | 24.06 | 24.06 | 808 | 162 | 372 | 547 | 925 |
+| fs_1v08_105C | 56.15 | 56.16 | 6.04 | 23.22 | 23.22 | 836 | 147 | 384 | 551 | 947 |
 
-Every column comes from `make budget` on commit 24560b9, which runs the budget and split
-benches in one `signoff sim signoff/flare_bank.toml budget split --corner CORNERS --samples 0`.
+Every column comes from `make budget` on commit 810af84, which runs the budget, split and wl_rc
+benches in one `signoff sim signoff/flare_bank.toml budget split wl_rc --corner CORNERS --samples 0`.
+Against the first cut, t_drv grew by 5 to 14 ps when ISO was split from SAE, because the SAE
+predriver now also drives the ISO gate.
 The budget bench gives the first six columns: it holds one cell or one active replica cell on a
 bitline at VDD for the currents, puts fifteen unselected cells with the opposite data on a
 bitline at VDD for the leakage, and sweeps BL15 and RBL of the extracted array, each with its
@@ -44,9 +46,9 @@ junctions, the same precharge block, a dummy write driver and a dummy sense ampl
 | leakage of 15 cells, 105 C | at most 5% of the nominal split | I_leak15 / I_cell is 0.015% at ff and 0.011% at fs |
 | replica timing spread, 3 sigma | at most 20% of the nominal split | not measured apart yet; t_rbl has a sigma of 5.6 ps at ss (mean 212 ps) and 4.4 ps at sf (mean 164 ps), read from the split logs of CI's run of commit fe65c31 |
 | cell current spread, 3 sigma | at most 35% of the nominal split | not measured apart yet; with the bitline nearly at VSS at sense enable, the split's own sigma is 17 mV at ss and 30 mV at sf (same logs) |
-| sense-amplifier coupling (high bitline droop at SAE) | at most 10% of the nominal split | 6.2 to 8.5% of the low bitline's swing (66 to 100 mV at SAE, largest at ff; same `make budget` run) |
+| sense-amplifier coupling (high bitline droop at SAE) | at most 10% of the nominal split | 6.8 to 9.0% of the low bitline's swing (72 to 104 mV at SAE, largest at ff; same `make budget` run) |
 | far-end lag of the poly wordline | none yet | 55 to 108 mV of the 180 mV split, largest at ff (see Wordline resistance) |
-| nominal split at the worst corner | at least 180 mV | 932 mV at sf_1v08_m40C |
+| nominal split at the worst corner | at least 180 mV | 925 mV at sf_1v08_m40C |
 | smallest split under mismatch, over offset sigma | at least 5 (about 7 planned) | 863.7 mV over 5.84 mV, 148, on the extracted array (140 of 150 samples of the same run; 10 ran past the bench's time limit) |
 
 The coupling share was added after the first cut. While SAE is low the isolation devices
@@ -57,7 +59,7 @@ so it scales with the split: at the budget's 180 mV it would take 11 to 15 mV. N
 while SAE rises. ISO, which turns the isolation devices off, is taken from the same stage as
 SAE, so the bitlines are cut off before the tail turns on, and the high bitline recovers 17 mV
 at ss and 25 mV at ff during SAE's rise (`droop_during_sae_mv` of -16.8 and -25.0 mV, nominal
-split runs at ss_1v08_m40C and ff_1v32_105C). An earlier version of the bench printed 0 here at
+split runs of `make budget` on commit 810af84 at ss_1v08_m40C and ff_1v32_105C). An earlier version of the bench printed 0 here at
 every corner because its measure read a stored value instead of the node (see the design
 failures). The split bench prints the droop at SAE, the share and the droop during SAE's rise.
 
@@ -106,16 +108,15 @@ precharge guard from the far end, must come first. The far end also falls up to 
 of VDD) after RWL, which the precharge guard, taken from RWL, does not see.
 
 With the model's own width the line is 4.52 kohm at ss 105 C and the far cell loses 66 mV
-instead of 75 mV. Every figure above comes from runs on commit 312a226 with uncommitted changes:
-`signoff sim signoff/flare_bank.toml wl_rc --corner tt_1v20_27C,ss_1v08_m40C,ff_1v32_105C,sf_1v08_m40C,fs_1v08_105C`,
-the same with `--corner ss_1v08_m40C --at temp=105` (and `--at poly_width=0.13e-6` for the
-model's own width), and the budget bench at the same corners with `--samples 0` for the slope
-(I_cell 39.78 uA and C_BL 23.20 fF at ss 105 C; the other corners equal the block figures above).
+instead of 75 mV. Every figure above comes from `make budget` on commit 810af84, which runs
+wl_rc and the budget bench (for the slope) at the five corners and again at ss_1v08_m40C with
+`--at temp=105` (I_cell 39.78 uA and C_BL 23.20 fF there); the model's own width is the same
+wl_rc run with `--at poly_width=0.13e-6`, also on commit 810af84.
 
 ## Where the first cut stands
 
 The equation assumes the bitline is still falling linearly at sense enable. In this first cut
-it is not: t_drv is 220 to 460 ps, while a cell discharges its 24 fF bitline at 2 to 4 mV/ps, so
+it is not: t_drv is 222 to 472 ps, while a cell discharges its 24 fF bitline at 2 to 4 mV/ps, so
 the falling bitline is 36 to 159 mV above VSS when SAE rises (same runs). The linear form,
 with the measured t_rbl + t_drv, predicts 1.27 V at tt, which the supply caps. The split is
 therefore nearly the full supply at every corner, and mismatch in the cell and replica
@@ -123,7 +124,14 @@ currents moves it little. Reads have a large margin over the offset, but the rea
 the access time carry the cost of the full swing. Shortening
 the detector-to-SAE path (a lower-threshold detector driving a smaller SAE predriver directly)
 is the way to bring the split down towards the budget's 180 mV, and is left for the polishing
-of the read path.
+of the read path. The wordline strap of the section above must come first.
+
+The yield model (model/, described in the README) therefore does not use the straight-line form.
+It integrates the swept cell current, less the swept leakage, into the bitline's charge curve
+along the discharge, and the replica bitline the same way, and it is judged against the split
+bench both at SAE and at the detector's trip, where the low bitline has not saturated yet. Along
+a real discharge the top 200 mV of a bitline carry 17 to 19 fF, not the 24 fF of the slow sweep
+above, because the sense amplifier's nodes behind the isolation devices follow a fast fall less.
 
 ## Choice of k
 
