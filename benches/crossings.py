@@ -282,7 +282,7 @@ Three parts get crossings of their own:
 
 Each bench at each crossing is one `signoff sim` on a configuration that includes
 signoff/flare_bank.toml and adds the block benches, with `--samples 0`, the corner and the `--at`
-overrides named in the table, two runs at a time. `make crossings` repeats the whole set and
+overrides named in the table, each run on one thread. `make crossings` repeats the whole set and
 rewrites this page, and `benches/crossings.py --dry-run` prints the commands without running them.
 
 {provenance(state)}
