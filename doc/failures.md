@@ -220,3 +220,13 @@ looked for extra droop during SAE's rise took the minimum of a constant and prin
 corner, whatever the waveform did. The values at SAE are now named bl15_sae and so on, and a
 known-answer test feeds the measure a dip during SAE's rise in either column. The real figure
 is negative (the high bitline recovers while ISO cuts the latch off), so the conclusion held.
+
+## Pattern at ss stopped at the first falling clock edge
+After the clock gates got their latch node as a port, benches/macro_op.txt still named the old
+inner nodes (xcyc.l, xgckd.l), which ngspice ignores with a warning, and had no value for the
+new nodes (CELAT, WELAT, ISO). In the clean-clone CI run of commit 3542fc7 the pattern bench at
+ss_1v08_m40C then stopped at 21.1 ns with "timestep too small" at the clock buffer's inner node,
+while every other whole-macro run passed. The operating-point files were regenerated with
+benches/gen_op.py from the tt runs of the same commit (pattern from that CI run, split from
+`make budget` on commit 810af84, whose periphery is the same), and the first 40 ns of the same
+ss deck then ran through.
