@@ -56,9 +56,10 @@ model: gds
 # the model's margin tails against counted samples, outside CI (doc/tails.md); the first 50
 # seeds are CI's own, so a small TAIL_SAMPLES (at least 50) tries the target quickly
 TAIL_SAMPLES ?= 2000
+TAIL_JOBS ?= 4
 TAIL_CORNERS := fs_1v08_105C,sf_1v08_m40C
 tails:
-	MODEL_TAIL_SAMPLES=$(TAIL_SAMPLES) $(SIGNOFF) sim $(CONFIG) tails --corner $(TAIL_CORNERS) \
+	MODEL_TAIL_SAMPLES=$(TAIL_SAMPLES) MODEL_TAIL_JOBS=$(TAIL_JOBS) $(SIGNOFF) sim $(CONFIG) tails --corner $(TAIL_CORNERS) \
 		--at vdd=1.08 -j 2 --out build/tails
 	$(PYTHON) model/tails.py report build/tails/spec/tails > build/tails/tails.md
 	mv build/tails/tails.md doc/tails.md

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Margin tails of the model against many counted mismatch samples (make tails)."""
 
+import copy
 import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,22 +24,35 @@ CHUNK = 200
 SHARES = (0.1, 0.01, 0.001)
 
 
+def chunk(corner, first, last):
+    """SNM and write-margin samples of seeds first to last, in a folder of their own."""
+    part = copy.copy(corner)
+    part.folder = corner.folder / f"seeds_{first}"
+    part.folder.mkdir(parents=True, exist_ok=True)
+    seeds = range(first, last + 1)
+    lobe0, lobe1, read0, read1 = run_model.snm_samples(part, part.vdd, seeds, keep_curves=False)
+    write_bl, write_blb = run_model.wm_samples(part, part.vdd, seeds)
+    return (np.column_stack([list(seeds), 1000 * lobe0, 1000 * lobe1, read0, read1]),
+            np.column_stack([list(seeds), 1000 * write_bl, 1000 * write_blb]))
+
+
 def run():
     count = int(os.environ.get("MODEL_TAIL_SAMPLES", "2000"))
+    # chunks run side by side, one ngspice process (one thread) each
+    jobs = int(os.environ.get("MODEL_TAIL_JOBS", "1"))
     if count < CI_SAMPLES:
         raise run_model.RunError(f"{count} samples are fewer than the {CI_SAMPLES} that CI draws")
+    if jobs < 1:
+        raise run_model.RunError(f"MODEL_TAIL_JOBS is {jobs}, not a count of processes")
     corner = run_model.Corner(os.environ)
     corner.folder.mkdir(parents=True, exist_ok=True)
 
-    snm, writes = [], []
-    for first in range(1, count + 1, CHUNK):
-        seeds = range(first, min(first + CHUNK, count + 1))
-        lobe0, lobe1, read0, read1 = run_model.snm_samples(corner, corner.vdd, seeds,
-                                                           keep_curves=False)
-        snm.append(np.column_stack([list(seeds), 1000 * lobe0, 1000 * lobe1, read0, read1]))
-        write_bl, write_blb = run_model.wm_samples(corner, corner.vdd, seeds)
-        writes.append(np.column_stack([list(seeds), 1000 * write_bl, 1000 * write_blb]))
-    snm, writes = np.vstack(snm), np.vstack(writes)
+    firsts = range(1, count + 1, CHUNK)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        parts = list(pool.map(lambda first: chunk(corner, first, min(first + CHUNK - 1, count)),
+                              firsts))
+    snm = np.vstack([part[0] for part in parts])
+    writes = np.vstack([part[1] for part in parts])
     fbm.write_table(corner.folder / "tails_snm.txt", fbm.SNM_COLUMNS, snm.T)
     fbm.write_table(corner.folder / "tails_wm.txt", fbm.WM_COLUMNS, writes.T)
 

@@ -38,37 +38,43 @@ amplifiers. The timing therefore follows the cell current over process, supply a
 fb_array is drawn (see Layout) and passes the kit's DRC and LVS; every bench that holds the
 array simulates its extracted netlist (capacitance only) with the periphery as schematics. The
 "From" column says which. The table is signoff's own `spec/table.md` from `.ci/run` on a clean
-clone of commit 8a89deb, with that column added and the controller and model rows, which are
-not built, left out. That run ended SIGNOFF OPEN: every row below is met, and the only rows that
-failed are the six of the pointer controller and the model, which stand in `signoff/pending`.
-The array's own configuration ended SIGNOFF PASS in the same run.
+clone of commit 6ded3fb, with that column added and the five rows of the pointer controller,
+which is not built, left out. That run ended SIGNOFF OPEN: every row below is met, and the only
+rows that failed are the five of the pointer controller, which stand in `signoff/pending`. The
+array's own configuration ended SIGNOFF PASS in the same run. The split and access rows leave
+out the wordline's poly resistance, which extraction does not see; the error budget counts it
+(Wordline lag, below).
 
 | Row | Limit | Worst | Unit | Where | Status | From |
 |---|---|---|---|---|---|---|
 | 16 checkerboard writes then 16 reads at 50 MHz, typical corner: bits read back correctly | at least 256 | 256 | bits | tt_1v20_27C | met | extracted array, schematic periphery |
 | 16 checkerboard writes then 16 reads at 50 MHz, every corner: bits read back correctly | at least 256 | 256 | bits | tt_1v20_27C | met | extracted array, schematic periphery |
-| read access, clock edge to data out, at 1.08 V and both ends of the temperature range | at most 5 | 2.7506 | ns | ss_1v08_m40C temp=105 vdd=1.08 | met | extracted array, schematic periphery |
+| read access, clock edge to data out, at 1.08 V and both ends of the temperature range | at most 5 | 2.7472 | ns | ss_1v08_m40C temp=105 vdd=1.08 | met | extracted array, schematic periphery |
 | read static noise margin at 1.08 V, mean of 50 mismatch samples | at least 40 | 151.36 | mV | ff_1v32_105C vdd=1.08, mean of 50 samples | met | schematic |
 | read static noise margin at 1.08 V, sigma of 50 mismatch samples | at most 125 | 7.9227 | mV | ff_1v32_105C vdd=1.08, sigma of 50 samples | met | schematic |
 | write margin at 1.08 V (highest bitline voltage that still flips the cell), mean of 50 samples | at least 150 | 290.61 | mV | sf_1v08_m40C vdd=1.08, mean of 50 samples | met | schematic |
 | write margin at 1.08 V, sigma of 50 mismatch samples | at most 232 | 17.342 | mV | ss_1v08_m40C vdd=1.08, sigma of 50 samples | met | schematic |
-| replica-timed bitline split at sense enable, smallest over cell, replica and sense-amplifier mismatch | at least 0 | 863.66 | mV | sf_1v08_m40C sample 4 | met | extracted array, schematic periphery |
-| sense-amplifier input offset, sigma of 30 mismatch samples | at most 216 | 5.8439 | mV | ff_1v32_105C, sigma of 30 samples | met | schematic |
-| standby current, clock stopped, fast corner, 1.32 V, 105 C | at most 30 | 5.0352 | uA | ff_1v32_105C | met | extracted array, schematic periphery |
-| active current at 50 MHz, alternating read and write, typical corner, 1.2 V, 27 C | at most 100 | 80.888 | uA | tt_1v20_27C | met | extracted array, schematic periphery |
+| replica-timed bitline split at sense enable, smallest over cell, replica and sense-amplifier mismatch | at least 0 | 856.03 | mV | sf_1v08_m40C sample 19 | met | extracted array, schematic periphery |
+| sense-amplifier input offset, sigma of 30 mismatch samples | at most 216 | 7.154 | mV | ff_1v32_105C, sigma of 30 samples | met | schematic |
+| standby current, clock stopped, fast corner, 1.32 V, 105 C | at most 30 | 5.0421 | uA | ff_1v32_105C | met | extracted array, schematic periphery |
+| active current at 50 MHz, alternating read and write, typical corner, 1.2 V, 27 C | at most 100 | 78.483 | uA | tt_1v20_27C | met | extracted array, schematic periphery |
+| model against transistors: bitline split at sense enable, absolute error | at most 10 | 4.7444 | % | ff_1v32_105C | met | model, from block runs on schematic cells and the extracted array |
+| model-predicted macro yield, slow corner, 1.08 V, 105 C | at least 99.9 | 100 | % | ss_1v08_m40C temp=105 | met (stretch) | model, from block runs on schematic cells and the extracted array |
 | drawn 16x16 array with its replica column: area | no limit | 1990.6 | um2 | the bounding box of fb_array | measured (stretch) | layout |
-| setup at the pins, worst of CE, WE, A0 and D0 over both edges, at a 10% push-out of the captured output | at most 1 | 0.64599 | ns | ss_1v08_m40C temp=105 | met | schematic |
+| setup at the pins, worst of CE, WE, A0 and D0 over both edges, at a 10% push-out of the captured output | at most 1 | 0.83964 | ns | ss_1v08_m40C temp=105 | met | schematic |
 | hold at the pins, worst of CE, WE, A0, D0 and a write whose WE, A0 and D0 arrive just after a read's edge; positive means the input must stay after CLK | at most 0 | -0.15844 | ns | ff_1v32_105C temp=-40 | met | schematic |
+| setup and hold bench: column 0's storage nodes at their preset level just before the first active edge, the fewest of its runs | at least 32 | 32 | nodes | ss_1v08_m40C temp=-40 | met | schematic |
 | 16 writes of data unique to each address ({~A, A, ~A, A}) then 16 reads: bits read back correctly | at least 256 | 256 | bits | tt_1v20_27C | met | extracted array, schematic periphery |
-| RBL below VDD at the start of any wordline pulse in the pattern run | at most 50 | 0 | mV | tt_1v20_27C | met | extracted array, schematic periphery |
+| RBL below VDD at the start of any wordline pulse in the pattern run | at most 50 | -12.805 | mV | fs_1v08_105C | met | extracted array, schematic periphery |
 | Q bits that move during a write or an idle cycle | at most 0 | 0 | bits | tt_1v20_27C | met | extracted array, schematic periphery |
 | wordline pulses in each active cycle, fewest | at least 1 | 1 | pulses | tt_1v20_27C | met | extracted array, schematic periphery |
 | wordline pulses in each active cycle, most | at most 1 | 1 | pulses | tt_1v20_27C | met | extracted array, schematic periphery |
 | wordline pulses in idle cycles | at most 0 | 0 | pulses | tt_1v20_27C | met | extracted array, schematic periphery |
 | wordlines above VDD/2 at the same time | at most 1 | 1 | wordlines | tt_1v20_27C | met | extracted array, schematic periphery |
-| sense-amplifier input offset, mean of 30 mismatch samples | at least -5, at most 5 | -0.8916 | mV | ff_1v32_105C, mean of 30 samples | met | schematic |
+| highest sense-amplifier output (SQ or SQB of any bit) in a write cycle, as a share of VDD | at most 10 | 0.048426 | % | ff_1v32_105C | met | extracted array, schematic periphery |
+| sense-amplifier input offset, mean of 30 mismatch samples | at least -5, at most 5 | -1.332 | mV | ff_1v32_105C, mean of 30 samples | met | schematic |
 | split bench: both far columns (data 0 and data 1) resolved correctly, in every sample | at least 2 | 2 | reads | tt_1v20_27C sample 1 | met | extracted array, schematic periphery |
-| SAE fall after the slowest Q bit has moved, in both reads of the access bench | at least 0 | 8.2324 | ns | ss_1v08_m40C temp=105 vdd=1.08 | met | extracted array, schematic periphery |
+| SAE fall after the slowest Q bit has moved, in both reads of the access bench | at least 0 | 8.2408 | ns | ss_1v08_m40C temp=105 vdd=1.08 | met | extracted array, schematic periphery |
 | pattern bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | tt_1v20_27C | met | extracted array, schematic periphery |
 | unique bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | tt_1v20_27C | met | extracted array, schematic periphery |
 | access bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | tt_1v20_27C temp=-40 vdd=1.08 | met | extracted array, schematic periphery |
@@ -76,18 +82,32 @@ The array's own configuration ended SIGNOFF PASS in the same run.
 | active bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | tt_1v20_27C | met | extracted array, schematic periphery |
 | split bench: storage nodes at their preset level before CYC rises, in every sample | at least 512 | 512 | nodes | tt_1v20_27C sample 1 | met | extracted array, schematic periphery |
 | standby bench: the read before CLK stops high has completed (a Q bit read as 1) | at least 1 | 1 | reads | ff_1v32_105C | met | extracted array, schematic periphery |
-| write slack of the tail cell: wordline fall after the flipped storage node crosses VDD/2, every sample of cell and replica mismatch | at least 0 | 537.71 | ps | sf_1v08_m40C sample 18 | met | schematic |
-| write slack without mismatch, the row that the planted write-driver fault is aimed at | at least 0 | 579.54 | ps | sf_1v08_m40C | met | schematic |
+| write slack, the smallest of 30 samples of cell and replica mismatch (about 2 sigma out, not the tail cell): wordline fall after the flipped storage node crosses VDD/2 | at least 0 | 550.64 | ps | sf_1v08_m40C sample 30 | met | schematic |
+| write slack, mean of 30 samples of cell and replica mismatch | at least 0 | 583.93 | ps | sf_1v08_m40C, mean of 30 samples | met | schematic |
+| write slack, sigma of 30 samples of cell and replica mismatch | at most 200 | 22.955 | ps | ss_1v08_m40C, sigma of 30 samples | met | schematic |
+| write slack bench: the replica timing ends the wordline pulse within the run, in every sample | at least 1 | 1 | pulses | sf_1v08_m40C sample 1 | met | schematic |
+| write slack without mismatch, the row that the planted write-driver fault is aimed at | at least 0 | 592.26 | ps | sf_1v08_m40C | met | schematic |
+| model against transistors: wordline rise to SAE, absolute error | at most 10 | 3.765 | % | ff_1v32_105C | met | model, from block runs on schematic cells and the extracted array |
+| model against transistors: bitline split at the detector's trip, absolute error | at most 10 | 2.3536 | % | ss_1v08_m40C | met | model, from block runs on schematic cells and the extracted array |
+| model-predicted bit-failure probability at 1.08 V (read SNM, write margin, split against offset), as log10: at most 3.9 ppm | at most -5.408 | -14.797 | log10 | sf_1v08_m40C | met | model, from block runs on schematic cells and the extracted array |
 
 | figure | value | run |
 |---|---|---|
 | read SNM, mean - 4 sigma (goal, at least 40 mV) | 119.7 mV | same run, goal met |
 | write margin, mean - 4 sigma (goal, at least 150 mV) | 221.2 mV | same run, goal met |
-| smallest split over offset sigma (goal, at least 5) | 147.8 (863.7 mV over 5.84 mV) | same run, goal met |
-| access time at tt, 1.08 V | 2.20 ns at 105 C, 2.18 ns at -40 C | same run, `spec/values.csv` |
+| smallest split over offset sigma (goal, at least 5) | 119.7 (856.0 mV over 7.15 mV) | same run, goal met |
+| write slack, mean - 5 sigma of 30 samples (goal, at least 0 ps) | 469.1 ps | same run, goal met |
+| access time at tt, 1.08 V | 2.20 ns at 105 C, 2.19 ns at -40 C | same run, `spec/values.csv` |
 | array standby current, ff, 1.32 V, 105 C, extracted array alone | 0.74 uA (limit 30), 512 storage nodes at their preset | same run, `signoff run signoff/flare_bank_array.toml`: DRC no violation, LVS 1632 devices and 52 ports match, the layout fault caught, SIGNOFF PASS |
-| planted write-driver fault (tests/faults/wdrv_min_width.patch) | write slack -2699.9 ps at sf, caught by write_slack_nominal | same run |
-| sense-amplifier output in writes, sf, 1.32 V, 105 C | 290 mV, against 709 mV for the Q latch | `signoff sim ... active --corner sf_1v08_m40C --at vdd=1.32 --at temp=105`, commit 944ad4e with uncommitted changes |
+| planted write-driver fault (tests/faults/wdrv_min_width.patch) | write slack -2697.7 ps at sf, caught by write_slack_nominal | same run |
+| planted bitcell fault (tests/faults/bitcell_pullup_as_pulldown.patch) | bit failure -1.21 log10 at sf 1.08 V -40 C, caught by model_bit_failure | same run |
+| sense-amplifier output in writes, sf, 1.32 V, 105 C | 0.042% of VDD (0.55 mV) | `make crossings` on commit b2d4c15, clean tree (doc/corner_crossings.md); spice/ is unchanged since |
+| setup and hold, ss 1.32 V -40 C and ff 1.08 V 105 C | setup 0.518 and 0.582 ns, hold -0.164 and -0.243 ns | the same crossings run |
+
+The setup row rose from 0.65 to 0.84 ns (CE at ss 1.08 V, both temperatures) when the data-clock
+gate took the cycle latch's held CE, so that CE is sampled at one latch, and the CE searches
+began to check the data clock as well as CYC (design review, fourth section, D6). It is within
+its 1 ns, with 0.16 ns left.
 
 The split is far above the error budget's nominal 180 mV, because the bitlines are almost fully
 discharged when SAE rises; doc/error_budget.md explains why and what comes next.
@@ -241,29 +261,64 @@ write-margin samples are the rows' own; its offset search stops at 1.9 mV instea
 bench's 0.12 mV. At 1.20 and 1.32 V it draws 20, 20 and 10, with wider bands. `make tails`
 compares the fitted tails with 2,000 counted samples (doc/tails.md).
 
+The model at each corner where CI runs it, from the same clean-clone run of commit 6ded3fb
+(`spec/model/<corner>/command.log`). The errors are absolute, against that corner's own
+nominal split run; the rows allow 10%. The bit-failure figures are log10 of the probability
+from the fitted Gaussians' tails, far beyond anything 50 samples count, so they rank the corners
+and supplies rather than state a rate; the band's upper end at 1.08 V takes the 95% ends of
+each mean and sigma. The yield of 256 bits is 100% to the printed digits at every corner.
+
+| corner | split error (%) | interval error (%) | split at the trip, error (%) | bit failure at 1.08 / 1.20 / 1.32 V (log10, band's upper end at 1.08 V) | macro yield at the corner's supply, band's lower end (%) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt_1v20_27C | 2.73 | 2.58 | 1.82 | -32.6 / -54.9 / -60.3 (-20.3) | 100 (100) | 226 |
+| ss_1v08_m40C | 1.53 | 1.99 | 2.35 | -16.8 / -33.7 / -57.3 (-10.4) | 100 (100) | 234 |
+| ss_1v08_m40C at 105 C | 2.04 | 1.70 | 1.24 | -33.9 / -55.9 / -61.4 (-21.2) | 100 (100) | 224 |
+| ff_1v32_105C | 4.74 | 3.76 | 1.55 | -21.6 / -25.7 / -25.1 (-13.5) | 100 (100) | 221 |
+| sf_1v08_m40C | 1.67 | 1.71 | 1.48 | -14.8 / -31.4 / -54.2 (-9.2) | 100 (100) | 228 |
+| fs_1v08_105C | 2.66 | 2.40 | 1.67 | -22.5 / -28.1 / -28.5 (-14.0) | 100 (100) | 220 |
+
+The largest of the three terms sets each figure (`snm_fail_*`, `write_fail_*` and
+`sense_fail_*` in the same logs). At ff and fs the read SNM term sets it at every supply and
+changes little with it (-21.6, -25.7 and -25.1 at ff); at ss and sf, -40 C, the write-margin term
+sets it at 1.08 V and it falls steeply as the supply rises. The split against the offset is the
+smallest term everywhere, below -115.
+
 ## CPU time
 
-The CPU minutes of each bench in the clean-clone run of commit 8a89deb, on 8 cores with every
-run single-threaded, taken as each run's wall time (from its deck's creation to its log's last
-write). The whole `.ci/run` took 42 minutes 51 s of wall time and 302 CPU-minutes (user and
-system time of the whole job, GNU time), against the 45 minutes asked for once the array is
-extracted; the aim of 30 is not reached. The specification rows took 42 of those minutes; the
-array's own configuration (DRC, LVS, extraction, array standby, layout fault) took 18 s.
+The CPU minutes of each bench in the clean-clone run of commit 6ded3fb, on 8 cores with every
+run single-threaded and no other run of the project on the machine, taken as each run's wall
+time (from its deck's creation to its log's last write). The whole `.ci/run` took 33 minutes
+53 s of wall time and 210 CPU-minutes (user and system time of the whole job, GNU time), against
+the 45 minutes asked for; the aim of 30 is not reached. The specification rows took 29.8 of
+those minutes and the two planted faults 3.6 (run side by side after the rows); the array's own
+configuration (DRC, LVS, extraction, array standby, layout fault) took 18 s. The runs were about
+a third shorter than in the run of commit 8a89deb (302 CPU-minutes, the setup and hold runs
+1170 s against 734 s now) on the same machine; what else that machine ran then was not
+recorded.
 
 | bench | runs | CPU minutes | longest run (s) |
 |---|---|---|---|
-| split | 150 | 71 | 36 |
-| setup_hold | 4 | 68 | 1170 |
-| pattern | 5 | 60 | 767 |
-| access | 10 | 23 | 157 |
-| write_slack | 62 | 21 | 41 |
-| active | 5 | 18 | 227 |
-| offset | 150 | 17 | 10 |
-| unique | 1 | 11 | 657 |
-| wm | 250 | 4 | 1 |
+| setup_hold | 4 | 43 | 734 |
+| pattern | 5 | 41 | 520 |
+| split | 150 | 37 | 18 |
+| model | 6 | 23 | 235 |
+| access | 10 | 16 | 115 |
+| active | 5 | 12 | 159 |
+| offset | 150 | 10 | 6 |
+| write_slack | 62 | 9 | 12 |
+| unique | 1 | 7 | 445 |
+| wm | 250 | 2 | 1 |
 | snm | 250 | 2 | 1 |
-| standby | 1 | 2 | 130 |
-| total | | 299 | |
+| standby | 1 | 1 | 90 |
+| faults: bitcell_pullup_as_pulldown (model at sf) | 1 | 3.5 | 212 |
+| faults: wdrv_min_width (write slack at sf and ss) | 2 | 0.4 | 13 |
+| total | | 208 | |
+
+The model prints its own CPU time with that of the simulators it runs (`model_cpu_s`): 220 to
+234 s a corner in this run (226 s at tt, 234 s at ss 1.08 V -40 C), most of it in the 50 snm,
+50 wm and 30 offset samples at 1.08 V and the nominal split deck. A timing of one model run at
+ss before the bench joined the rows was made while it was built but not recorded, so the table
+gives the CI run's figure only.
 
 Where the time went was measured before cutting (ngspice's own accounting, `.option acct`, on
 hand runs of signoff's decks). The whole-macro benches lost their 39 kit flops (about 900
@@ -276,11 +331,11 @@ whole-macro run (doc/failures.md). What is left is transient: a split sample spe
 iterations at about 25 ms each, almost all of it in evaluating the transistor models; each of
 the setup and hold bench's six transients a run spends 150 of its 168 s in the model evaluation
 of its 1,362 devices.
-Most of the wall time is the benches' CPU time spread over 8 cores (299 CPU-minutes are 37
-minutes). Signoff starts the runs in the order of the rows, the specification's first; the setup
-and hold rows come first of the project's own rows, so that their four runs, the longest, start
-before the short ones. They were still the last to end: they started 22.5 minutes into the rows
-and ended 15 to 19.5 minutes later.
+Most of the wall time is the benches' CPU time spread over 8 cores (208 CPU-minutes are 26
+minutes). Signoff starts the runs in the order of the rows, the specification's first; the
+pattern runs start at once, the six model runs 13.7 minutes into the rows and the four setup and
+hold runs, the longest, between 15.2 and 17.5 minutes. Those four were the last to end, 25.1 to
+29.7 minutes into the rows.
 Splitting the setup and hold searches into three runs a corner was tried (at ss the same setup
 and hold to within 0.4 ps) and dropped: it took 17% more CPU time, and a list-scheduling
 estimate with this run's run times put the end of the run no earlier.

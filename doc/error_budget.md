@@ -42,22 +42,22 @@ junctions, the same precharge block, a dummy write driver and a dummy sense ampl
 
 | share | budget | this design |
 |---|---|---|
-| sense-amplifier offset, abs(mean) + 5 sigma | at most 55 mV | 30 mV at ff (mean -0.9 mV, sigma 5.8 mV, 30 samples, offset rows of the clean-clone CI run of commit 2556b03, SAE from the macro's own driver stages) |
+| sense-amplifier offset, abs(mean) + 5 sigma | at most 55 mV | 37 mV at ff (mean -1.3 mV, sigma 7.2 mV, 30 samples, offset rows of the clean-clone CI run of commit 6ded3fb, SAE and ISO from the macro's own driver stages); the sigma was 5.8 mV in the run of commit 8a89deb and rose to 7.2 mV in the round that made ISO a NAND of SAEB and WEQB (the amplifier cut off in writes), upsized SAEB's driver and shortened the offset bench's search to ten steps; the shares of the three were not run apart |
 | leakage of 15 cells, 105 C | at most 5% of the nominal split | I_leak15 / I_cell is 0.015% at ff and 0.011% at fs |
 | replica timing spread, 3 sigma | at most 20% of the nominal split | not measured apart yet; t_rbl has a sigma of 5.6 ps at ss (mean 212 ps) and 4.4 ps at sf (mean 164 ps), read from the split logs of CI's run of commit fe65c31 |
 | cell current spread, 3 sigma | at most 35% of the nominal split | not measured apart yet; with the bitline nearly at VSS at sense enable, the split's own sigma is 17 mV at ss and 30 mV at sf (same logs) |
 | sense-amplifier coupling (high bitline droop at SAE) | at most 10% of the nominal split | 6.8 to 9.0% of the low bitline's swing (72 to 104 mV at SAE, largest at ff; same `make budget` run) |
 | far-end lag of the poly wordline | none yet | 55 to 108 mV of the 180 mV split, largest at ff (see Wordline resistance) |
 | nominal split at the worst corner | at least 180 mV | 925 mV at sf_1v08_m40C |
-| smallest split under mismatch, over offset sigma | at least 5 (about 7 planned) | 863.7 mV over 5.84 mV, 148, on the extracted array (140 of 150 samples of the same run; 10 ran past the bench's time limit) |
+| smallest split under mismatch, over offset sigma | at least 5 (about 7 planned) | 856.0 mV (sf_1v08_m40C, sample 19) over 7.15 mV, 120, on the extracted array, all 150 split samples of the same run |
 
 The coupling share was added after the first cut. While SAE is low the isolation devices
 connect both bitlines to the latch, and the latch pair's NMOS (4 x 0.4 um, on with its gate
 high) couples the high side through its channel to the falling side and the tail node. The high
 bitline then follows the low one by 6 to 9% of its swing. It is a loss of gain, not an offset,
 so it scales with the split: at the budget's 180 mV it would take 11 to 15 mV. Nothing is added
-while SAE rises. ISO, which turns the isolation devices off, is taken from the same stage as
-SAE, so the bitlines are cut off before the tail turns on, and the high bitline recovers 17 mV
+while SAE rises. ISO, which turns the isolation devices off, is a NAND of SAEB, the stage
+before SAE, and WEQB, so in a read it rises with SAE and the bitlines are cut off before the tail turns on, and the high bitline recovers 17 mV
 at ss and 25 mV at ff during SAE's rise (`droop_during_sae_mv` of -16.8 and -25.0 mV, nominal
 split runs of `make budget` on commit 810af84 at ss_1v08_m40C and ff_1v32_105C). An earlier version of the bench printed 0 here at
 every corner because its measure read a stored value instead of the node (see the design
