@@ -259,7 +259,14 @@ two write directions are each fitted as a joint Gaussian, and the offset as a Ga
 and offset decks with the seeds and counts of the locked rows (50, 50 and 30), so its SNM and
 write-margin samples are the rows' own; its offset search stops at 1.9 mV instead of the
 bench's 0.12 mV. At 1.20 and 1.32 V it draws 20, 20 and 10, with wider bands. `make tails`
-compares the fitted tails with 2,000 counted samples (doc/tails.md).
+compares the fitted tails with 2,000 counted samples (doc/tails.md). On commit 0d7cca9, at
+fs 1.08 V 105 C and sf 1.08 V -40 C, the band of the fit to CI's 50 samples holds the counted
+share at 10%, 1% and 0.1% for both margins at both corners; no sample of the 4,000 falls below
+either floor (smallest read SNM 113.2 mV at fs, smallest write margin 226.0 mV at sf). The
+count therefore checks the fit only down to a share of 0.1%, about 3.1 sigma; the bit-failure
+figures at the floors remain the fit's extrapolation. The run took 39 minutes 27 s of wall time
+and 264 CPU-minutes, eight ngspice processes at a time (two corners, four chunks of 200 seeds
+each).
 
 The model at each corner where CI runs it, from the same clean-clone run of commit 6ded3fb
 (`spec/model/<corner>/command.log`). The errors are absolute, against that corner's own

@@ -230,3 +230,10 @@ while every other whole-macro run passed. The operating-point files were regener
 benches/gen_op.py from the tt runs of the same commit (pattern from that CI run, split from
 `make budget` on commit 810af84, whose periphery is the same), and the first 40 ns of the same
 ss deck then ran through.
+
+## make tails ran past its time limit
+The first `make tails` (2,000 samples at each of two corners, on commit 60e34e7) ran each
+corner's ten chunks of 200 seeds one after the other in one process, about ten samples a minute,
+and signoff stopped the bench at its 120 minutes with about 1,200 samples done. model/tails.py
+now runs the chunks side by side, each in its own folder (TAIL_JOBS, four by default), and the
+run on commit 0d7cca9 took 39 minutes 27 s with eight processes.
