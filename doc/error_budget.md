@@ -44,8 +44,8 @@ junctions, the same precharge block, a dummy write driver and a dummy sense ampl
 |---|---|---|
 | sense-amplifier offset, abs(mean) + 5 sigma | at most 55 mV | 37 mV at ff (mean -1.3 mV, sigma 7.2 mV, 30 samples, offset rows of the clean-clone CI run of commit 6ded3fb, SAE and ISO from the macro's own driver stages); the sigma was 5.8 mV in the run of commit 8a89deb and rose to 7.2 mV in the round that made ISO a NAND of SAEB and WEQB (the amplifier cut off in writes), upsized SAEB's driver and shortened the offset bench's search to ten steps; the shares of the three were not run apart |
 | leakage of 15 cells, 105 C | at most 5% of the nominal split | I_leak15 / I_cell is 0.015% at ff and 0.011% at fs |
-| replica timing spread, 3 sigma | at most 20% of the nominal split | not measured apart yet; t_rbl has a sigma of 5.6 ps at ss (mean 212 ps) and 4.4 ps at sf (mean 164 ps), read from the split logs of CI's run of commit fe65c31 |
-| cell current spread, 3 sigma | at most 35% of the nominal split | not measured apart yet; with the bitline nearly at VSS at sense enable, the split's own sigma is 17 mV at ss and 30 mV at sf (same logs) |
+| replica timing spread, 3 sigma | at most 20% of the nominal split | not measured apart yet; t_rbl has a sigma of 4.9 ps at ss (mean 209 ps) and 3.8 ps at sf (mean 161 ps) over the 30 split samples of each, read from the split logs of the clean-clone CI run of commit 6ded3fb |
+| cell current spread, 3 sigma | at most 35% of the nominal split | not measured apart yet; with the bitline nearly at VSS at sense enable, the split's own sigma (bl_split_mv, the smaller read) is 11 mV at ss and 25 mV at sf (same logs) |
 | sense-amplifier coupling (high bitline droop at SAE) | at most 10% of the nominal split | 6.8 to 9.0% of the low bitline's swing (72 to 104 mV at SAE, largest at ff; same `make budget` run) |
 | far-end lag of the poly wordline | none yet | 55 to 108 mV of the 180 mV split, largest at ff (see Wordline resistance) |
 | nominal split at the worst corner | at least 180 mV | 925 mV at sf_1v08_m40C |
