@@ -7,7 +7,7 @@ CONFIG := signoff/flare_bank.toml
 ARRAY_CONFIG := signoff/flare_bank_array.toml
 TYPICAL := tt_1v20_27C
 
-.PHONY: all gds pattern decks check-decks test pending budget crossings model tails clean
+.PHONY: all gds cosim pattern decks check-decks test pending budget crossings model tails inverse energy plots clean
 
 all: gds pattern
 
@@ -18,20 +18,42 @@ $(GDS): layout/fb_array.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/fb_array.py $@
 
-# main job: checkerboard pattern at the typical corner, with every word read back
-pattern: decks gds
-	$(SIGNOFF) sim $(CONFIG) pattern --corner $(TYPICAL)
+# the pattern bench's logic for ngspice's d_cosim, through Verilator
+# vlnggen names its library after the first .v source, so with .sv sources it writes ".so", which is
+# renamed here. The deck lists the logic's nodes in the order of the shim's port headers, so that
+# order is checked.
+NGSPICE ?= ngspice
+COSIM := build/cosim/fb_pattern_top.so
+COSIM_SOURCES := benches/cosim/fb_pattern_top.sv rtl/fb_fifo_ctrl.sv
+COSIM_PORTS := from_bench,17,0) to_macro,21,0) to_checks,18,0)
+cosim: $(COSIM)
+$(COSIM): $(COSIM_SOURCES)
+	rm -rf build/cosim/verilator
+	mkdir -p build/cosim/verilator
+	cd build/cosim/verilator && $(NGSPICE) vlnggen -- --top-module fb_pattern_top $(addprefix ../../../,$(COSIM_SOURCES)) </dev/null
+	test "$$(cat build/cosim/verilator/_obj_dir/inputs.h build/cosim/verilator/_obj_dir/outputs.h \
+		| grep -o '[a-z_]*,[0-9]*,0)' | tr '\n' ' ')" = "$(COSIM_PORTS) "
+	mv build/cosim/verilator/.so $@
+
+# main job: the checkerboard pattern driven by the pointer controller, at the typical corner unless
+# CORNER is given, then the hits as written and as received
+PATTERN_OUT := build/pattern
+pattern: decks gds cosim
+	rm -rf $(PATTERN_OUT)
+	$(SIGNOFF) sim $(CONFIG) pattern --corner $(CORNER) --out $(PATTERN_OUT); status=$$?; \
+		$(PYTHON) tools/hit_table.py $(PATTERN_OUT)/spec/pattern/$(CORNER)/run.log && exit $$status
 
 decks:
 	$(PYTHON) benches/gen_decks.py
 	$(PYTHON) benches/gen_setup_hold.py
 	$(PYTHON) benches/gen_write_slack.py
+	$(PYTHON) benches/gen_energy.py
 
 # the whole-macro decks are generated; a committed deck that differs from its generator fails
 check-decks: decks
 	git diff --exit-code --stat -- benches/
 
-test: check-decks gds
+test: check-decks gds cosim
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(ARRAY_CONFIG)
@@ -68,6 +90,25 @@ tails:
 CROSSING_JOBS ?= 2
 crossings:
 	$(PYTHON) benches/crossings.py --jobs $(CROSSING_JOBS)
+
+# the inverse checkerboard at every corner on the extracted array, outside CI (doc/inverse_pattern.md);
+# a corner that fails is recorded too, and then the target fails
+INVERSE_JOBS ?= 2
+inverse: decks gds
+	rm -rf build/inverse
+	$(SIGNOFF) sim $(CONFIG) inverse --corner $(CORNERS) -j $(INVERSE_JOBS) --out build/inverse; \
+		$(PYTHON) benches/inverse_report.py build/inverse --status $$? --page doc/inverse_pattern.md
+
+# the datasheet's energy table: the active bench's cycles with a supply source for each block, at tt
+energy: decks gds
+	$(SIGNOFF) sim $(CONFIG) energy --corner $(TYPICAL) --out build/energy
+
+# the datasheet's plots (doc/plots/), from the whole signoff run in build/signoff/flare_bank (make
+# test) and the sweeps that CI does not make; needs matplotlib
+PLOT_JOBS ?= 3
+plots: decks gds
+	$(PYTHON) tools/datasheet_plots.py run -j $(PLOT_JOBS)
+	$(PYTHON) tools/datasheet_plots.py draw
 
 clean:
 	rm -rf build

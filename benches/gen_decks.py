@@ -12,6 +12,12 @@ HERE = SCRIPT_DIR
 # inputs beside this script, read from there even when HERE (where decks are written) is moved
 SPLIT_OP = SCRIPT_DIR / "split_op.txt"
 MACRO_OP = SCRIPT_DIR / "macro_op.txt"
+PINS = ["CE", "WE"] + [f"A{i}" for i in range(3, -1, -1)] + [f"D{i}" for i in range(WIDTH - 1, -1, -1)]
+
+# co-simulated pattern: benches/cosim/fb_pattern_top.sv, built by make cosim
+COSIM_LIBRARY = "$ROOT/build/cosim/fb_pattern_top.so"
+CHECKS = ["FULL", "EMPTY", "RVALID"] + [f"R{i}" for i in range(WIDTH - 1, -1, -1)]
+RESET_RELEASE = 5.0    # ns, before the first edge, at which the controller takes hit 0
 
 
 def rise(n):
@@ -21,6 +27,10 @@ def rise(n):
 
 def checkerboard(word):
     return sum(((word + bit) % 2) << bit for bit in range(WIDTH))
+
+
+def inverse_checkerboard(word):
+    return ~checkerboard(word) & 0xFFFF
 
 
 def unique(word):
@@ -101,10 +111,12 @@ def nodesets(path, skip=()):
     return out
 
 
-def deck(title, cycles, preset, tail, extra_save=(), stop=None, hold_last=False, probes=()):
+def deck(title, cycles, preset, tail, extra_save=(), stop=None, hold_last=False, probes=(), drive=None,
+         settings=()):
     """cycles: list of (ce, we, addr, data); cycle 0 must be CE low.
     With hold_last, CLK stops low after the second-last cycle and rises 40 ns later for the last one,
-    then stays high to the end."""
+    then stays high to the end. drive, if given, replaces the PWL sources of the input pins, and
+    settings are control lines set ahead of the transient."""
     edges = [rise(n) for n in range(len(cycles))]
     if hold_last:
         edges[-1] = edges[-1] + 40
@@ -123,21 +135,23 @@ def deck(title, cycles, preset, tail, extra_save=(), stop=None, hold_last=False,
            (f"VCK CKS 0 PULSE(0 {{vdd}} {FIRST_EDGE - 0.05:.2f}n 0.1n 0.1n {PERIOD / 2 - 0.1:.2f}n {PERIOD:.1f}n)"
             if not hold_last else f"VCK CKS 0 PWL({clock_pwl(edges)})"),
            "XCK CLK CKS VDDB 0 sg13g2_buf_4",
-           "",
-           "* inputs from kit buffers, each changed half a period before the edge that takes it",
-           "* Setup and hold at the pins have a bench of their own; here the inputs stay clear of both."]
-    pins = ["CE", "WE"] + [f"A{i}" for i in range(3, -1, -1)] + [f"D{i}" for i in range(WIDTH - 1, -1, -1)]
-    table = {p: [] for p in pins}
-    for ce, we, addr, data in cycles:
-        table["CE"].append(ce)
-        table["WE"].append(we)
-        for i in range(4):
-            table[f"A{i}"].append((addr >> i) & 1)
-        for i in range(WIDTH):
-            table[f"D{i}"].append((data >> i) & 1)
-    for p in pins:
-        out.append(pwl(f"s{p}", f"S{p}", table[p], edges))
-        out.append(f"XB{p} {p} S{p} VDDB 0 sg13g2_buf_2")
+           ""]
+    if drive is not None:
+        out += drive
+    else:
+        out += ["* inputs from kit buffers, each changed half a period before the edge that takes it",
+                "* Setup and hold at the pins have a bench of their own; here the inputs stay clear of both."]
+        table = {p: [] for p in PINS}
+        for ce, we, addr, data in cycles:
+            table["CE"].append(ce)
+            table["WE"].append(we)
+            for i in range(4):
+                table[f"A{i}"].append((addr >> i) & 1)
+            for i in range(WIDTH):
+                table[f"D{i}"].append((data >> i) & 1)
+        for p in PINS:
+            out.append(pwl(f"s{p}", f"S{p}", table[p], edges))
+            out.append(f"XB{p} {p} S{p} VDDB 0 sg13g2_buf_2")
     out += ["",
             "* each Q loads a kit flop's D input and 5 fF of wire",
             "* The load is the D input stage of sg13g2_dfrbp_1 as the kit's netlist draws it, reset released;",
@@ -187,6 +201,7 @@ def deck(title, cycles, preset, tail, extra_save=(), stop=None, hold_last=False,
             "",
             ".control",
             "set num_threads=1",
+            *settings,
             # TMAX 0.5 ns: the source edges are breakpoints and the self-timed edges set their own steps
             f"tran 20p {stop:.1f}n 0 0.5n"]
     out += vhalf_lines() + preset_check(preset, edges[1] - 1.0)
@@ -222,12 +237,15 @@ def vhalf_lines():
     return [f"meas tran vhigh find v(clk) at={rise(0) + 5:.2f}n", "let vhalf = vhigh / 2"]
 
 
-def rbl_drop(count, until, rbl="xdut.rbl", wlen="xdut.wlen"):
+def rbl_drop(count, until, rbl="xdut.rbl", wlen="xdut.wlen", held_inputs=True):
     """VDD less RBL at each of the count WLEN rises before until (ns), and the largest of them. The
-    drop is signed, so RBL above VDD reads as a negative drop rather than 0."""
-    lines = ["* RBL must be back at VDD whenever a wordline pulse starts",
-             "* The inputs hold their last values, so the clock edge after the last cycle starts one",
-             "* more access; the count stops at that edge.",
+    drop is signed, so RBL above VDD reads as a negative drop rather than 0. held_inputs says that
+    the pins keep their last values after the last cycle, as the PWL-driven decks do."""
+    why = (["* The inputs hold their last values, so the clock edge after the last cycle starts one",
+            "* more access; the count stops at that edge."] if held_inputs else
+           ["* The controller drops CE after its last read, so no access follows it; the count stops at",
+            "* the edge that takes that read's Q."])
+    lines = ["* RBL must be back at VDD whenever a wordline pulse starts", *why,
              f"let up = (v({wlen}) gt vhalf) * (time lt {until:.2f}n)",
              "let points = length(up)",
              "let wlen_rises = mean(up[1,points-1] gt up[0,points-2]) * (points - 1)",
@@ -243,7 +261,8 @@ def rbl_drop(count, until, rbl="xdut.rbl", wlen="xdut.wlen"):
     return lines + ["print rbl_drop_at_wlen_mv"]
 
 
-def pattern(data_of, title, name):
+def pin_pattern(data_of, title, name):
+    """16 writes then 16 reads, driven at the pins from PWL sources through kit buffers."""
     cycles = [(0, 0, 0, 0)]
     cycles += [(1, 1, w, data_of(w)) for w in range(WORDS)]
     cycles += [(1, 0, w, 0) for w in range(WORDS)]
@@ -252,6 +271,127 @@ def pattern(data_of, title, name):
     active = sum(1 for ce, *_ in cycles if ce)
     tail = rbl_drop(active, rise(len(cycles))) + read_checks(cycles, expect)
     text = deck(title, cycles, preset, tail, extra_save=["v(xdut.rbl)", "v(xdut.wlen)"])
+    (HERE / f"{name}.sp").write_text(text)
+
+
+def logic_nodes(nodes):
+    return " ".join(f"{node.lower()}_l" for node in nodes)
+
+
+def cosim_drive():
+    """The pointer controller in d_cosim between bridges: CLK, reset and each Q (behind its load) in,
+    the macro's inputs out through kit buffers, the flags and the serialiser's word out to nodes that
+    are only measured."""
+    logic_in = ["RSTN", "CLK"] + [f"Q{i}" for i in range(WIDTH - 1, -1, -1)]
+    lines = ["* controller, column and serialiser, co-simulated (benches/cosim/fb_pattern_top.sv)",
+             "* CLK pin to the macro's input pins: 10 ps in the bridge, 100 ps in the logic, 50 ps to the",
+             "* middle of the 100 ps converter edge, then the kit buffer, so the pins change a kit flop's",
+             "* clock-to-Q after CLK (launch_min_ps and launch_max_ps on A0 and D0: 0.21 ns at ff,",
+             "* 0.23 ns at tt, 0.29 ns at ss). Every bridge and the logic default to 1 ns, so each delay",
+             "* is set here.",
+             "* ngspice cuts the truncation tolerance trtol from 7 to 1 in any deck with XSPICE devices,",
+             "* which doubled the time points of the accesses; xtrtol, set ahead of the transient, keeps",
+             "* the 7 of the other whole-macro benches.",
+             f"VRST RSTN 0 PWL(0 {{vdd}} 1n {{vdd}} 1.1n 0 {RESET_RELEASE:.1f}n 0 {RESET_RELEASE + 0.1:.1f}n {{vdd}})",
+             ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
+             f".model controller d_cosim simulation=\"{COSIM_LIBRARY}\" delay=100p",
+             ".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
+             f"ALOGIC_IN [{' '.join(logic_in)}]",
+             f"+ [{logic_nodes(logic_in)}] to_logic",
+             "* outputs in the order of the library's two output vectors, each from its top bit",
+             f"ALOGIC [{logic_nodes(logic_in)}]",
+             f"+ [{logic_nodes(PINS)}",
+             f"+ {logic_nodes(CHECKS)}] controller",
+             f"ALOGIC_PINS [{logic_nodes(PINS)}]",
+             f"+ [{' '.join('S' + pin for pin in PINS)}] from_logic"]
+    lines += [f"XB{pin} {pin} S{pin} VDDB 0 sg13g2_buf_2" for pin in PINS]
+    lines += ["* flags and the serialiser's word, only measured",
+              f"ALOGIC_CHECKS [{logic_nodes(CHECKS)}]",
+              f"+ [{' '.join(CHECKS)}] from_logic"]
+    return lines
+
+
+def launch_checks():
+    """CLK pin to the A0 and D0 pins. Both follow bit 0 of the hit count, so they rise after edge 1
+    (hit 1 to address 1) and fall after edge 2."""
+    lines = ["meas tran clk_e1 when v(clk)=vhalf rise=2",
+             "meas tran clk_e2 when v(clk)=vhalf rise=3"]
+    for pin in ("a0", "d0"):
+        lines += [f"meas tran {pin}_up when v({pin})=vhalf rise=1",
+                  f"meas tran {pin}_down when v({pin})=vhalf fall=1"]
+    delays = ["a0_up - clk_e1", "d0_up - clk_e1", "a0_down - clk_e2", "d0_down - clk_e2"]
+    lines += ["let launch = vector(4)"]
+    lines += [f"let launch[{i}] = {delay}" for i, delay in enumerate(delays)]
+    return lines + ["let launch_min_ps = vecmin(launch) * 1e12",
+                    "let launch_max_ps = vecmax(launch) * 1e12",
+                    "print launch_min_ps", "print launch_max_ps"]
+
+
+def hit_checks(expect, writes, reads):
+    """Each hit as written at the D pins and as received by the serialiser. writes[k] and reads[k] are
+    the edges at which the controller accepts hit k and its read; the macro takes each access one edge
+    later, and the controller takes a read's Q one edge after that, with rd_valid high until the next.
+    A bit is correct when it is right both at the Q pin just before that edge and in the received word."""
+    lines = []
+    for k, edge in enumerate(writes):
+        taken = rise(edge + 1)
+        lines.append(f"let hit_written_{k} = 0")
+        for bit in range(WIDTH):
+            name = f"dw{bit}_{k}"
+            lines += [f"meas tran {name} find v(d{bit}) at={taken:.2f}n",
+                      f"let hit_written_{k} = hit_written_{k} + ({name} gt vhalf) * {1 << bit}"]
+        lines.append(f'echo "hit_written_{k} = $&hit_written_{k}"')
+    lines += ["let bits_correct = 0", "let bits_read = 0"]
+    for k, edge in enumerate(reads):
+        taken = rise(edge + 2)
+        pin_at, word_at = taken - 0.1, taken + PERIOD / 4
+        valid = f"valid_{k}"
+        lines += [f"meas tran {valid} find v(rvalid) at={word_at:.2f}n",
+                  f"let hit_received_{k} = 0"]
+        for bit in range(WIDTH):
+            compare = "gt" if (expect[k] >> bit) & 1 else "lt"
+            pin, word = f"qp{bit}_{k}", f"rd{bit}_{k}"
+            lines += [f"meas tran {pin} find v(q{bit}) at={pin_at:.2f}n",
+                      f"meas tran {word} find v(r{bit}) at={word_at:.2f}n",
+                      f"let bits_correct = bits_correct + ({pin} {compare} vhalf) * ({word} {compare} vhalf)"
+                      f" * ({valid} gt vhalf)",
+                      "let bits_read = bits_read + 1",
+                      f"let hit_received_{k} = hit_received_{k} + ({word} gt vhalf) * {1 << bit}"]
+        lines.append(f'echo "hit_received_{k} = $&hit_received_{k}"')
+    return lines + ["print bits_read", "print bits_correct"]
+
+
+def flag_checks(writes, reads, last_edge):
+    """full and empty 2 ns before every edge up to last_edge, against the words held at that time:
+    empty with none, full with all sixteen. A cycle with either flag wrong counts once."""
+    lines = ["let flag_errors = 0"]
+    for edge in range(last_edge + 1):
+        held = sum(e < edge for e in writes) - sum(e < edge for e in reads)
+        full, empty = ("lt" if held == WORDS else "gt"), ("lt" if held == 0 else "gt")
+        at = rise(edge) - 2
+        lines += [f"meas tran full_c{edge} find v(full) at={at:.2f}n",
+                  f"meas tran empty_c{edge} find v(empty) at={at:.2f}n",
+                  f"let flag_errors = flag_errors + max((full_c{edge} {full} vhalf), (empty_c{edge} {empty} vhalf))"]
+    return lines + [f"let flag_cycles = {last_edge + 1}", "print flag_errors", "print flag_cycles"]
+
+
+def pattern(data_of, title, name):
+    """The pointer controller stores the column's sixteen hits and the serialiser drains them once it
+    has seen full; data_of gives the words that the column source of the logic offers."""
+    writes = list(range(WORDS))
+    reads = [WORDS + k for k in range(WORDS)]
+    # what the macro sees at each edge: CE low at edge 0, while the controller takes hit 0
+    cycles = ([(0, 0, 0, 0)] + [(1, 1, w, data_of(w)) for w in range(WORDS)]
+              + [(1, 0, w, 0) for w in range(WORDS)])
+    expect = {k: data_of(k) for k in range(WORDS)}
+    preset = {w: ~data_of(w) & 0xFFFF for w in range(WORDS)}
+    last_word = reads[-1] + 2
+    tail = (rbl_drop(len(cycles) - 1, rise(len(cycles)), held_inputs=False) + launch_checks()
+            + hit_checks(expect, writes, reads) + flag_checks(writes, reads, last_word))
+    saves = (["v(xdut.rbl)", "v(xdut.wlen)", "v(A0)"] + [f"v(D{i})" for i in range(WIDTH)]
+             + [f"v({node})" for node in CHECKS])
+    text = deck(title, cycles, preset, tail, extra_save=saves, stop=rise(last_word) + PERIOD / 4 + 1,
+                drive=cosim_drive(), settings=["set xtrtol=7"])
     (HERE / f"{name}.sp").write_text(text)
 
 
@@ -357,8 +497,9 @@ def sa_write_checks(cycles, outputs):
                     "print sa_write_max_mv", "print sa_write_max_pct"]
 
 
-def active():
-    """Alternating writes and reads; every write flips its cells and every read moves Q; two idle cycles end it."""
+def active_cycles():
+    """Alternating writes and reads; every write flips its cells and every read moves Q; two idle cycles end it.
+    Returns the cycles, the preset and the first and last measured cycle (the energy bench uses the same)."""
     x = 0xA5A5
     y = ~x & 0xFFFF
     cycles = [(0, 0, 0, 0),
@@ -367,7 +508,11 @@ def active():
               (0, 0, 0, 0), (0, 0, 0, 0)]
     preset = {w: 0 for w in range(WORDS)}
     preset[5], preset[10] = y, x
-    first, last = 1, 8
+    return cycles, preset, 1, 8
+
+
+def active():
+    cycles, preset, first, last = active_cycles()
     tail = [f"meas tran i_avg avg i(vdd) from={rise(first):.2f}n to={rise(last + 1):.2f}n",
             "let i_active_ua = -i_avg * 1e6",
             "print i_active_ua"]
@@ -669,8 +814,11 @@ def array_standby():
 
 
 def main():
-    pattern(checkerboard, "pattern: 16 checkerboard writes then 16 reads at 50 MHz", "pattern")
-    pattern(unique, "unique: 16 writes of address-unique data then 16 reads at 50 MHz", "unique")
+    pattern(checkerboard, "pattern: the pointer controller writes 16 checkerboard hits, then the serialiser reads them, at 50 MHz",
+            "pattern")
+    pin_pattern(unique, "unique: 16 writes of address-unique data then 16 reads at 50 MHz", "unique")
+    pin_pattern(inverse_checkerboard, "inverse: cells preset to the checkerboard, 16 writes of its inverse then "
+                "16 reads at 50 MHz", "inverse")
     access()
     standby()
     active()

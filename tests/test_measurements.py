@@ -339,7 +339,7 @@ def test_rbl_drop_counts_a_rise_past_the_window(tmp_path):
 def test_pattern_deck_uses_the_signed_drop(tmp_path, monkeypatch):
     monkeypatch.setattr(gen_decks, "HERE", tmp_path)
     gen_decks.pattern(gen_decks.checkerboard, "test", "pattern")
-    drop = gen_decks.rbl_drop(32, gen_decks.rise(33))
+    drop = gen_decks.rbl_drop(32, gen_decks.rise(33), held_inputs=False)
     assert "\n".join(drop) in (tmp_path / "pattern.sp").read_text()
 
 

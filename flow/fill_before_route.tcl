@@ -1,0 +1,3 @@
+# fill ahead of the detailed router
+filler_placement $::env(FILL_CELLS)
+check_placement

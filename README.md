@@ -115,18 +115,28 @@ discharged when SAE rises; doc/error_budget.md explains why and what comes next.
 ## Running it
 
 ```
- make            # main job: draws the array, then the checkerboard pattern at tt on the extracted array
+ make            # main job: builds the array and the co-simulation, runs the pattern bench at tt, prints the hits
  make test       # tests: pytest, then signoff run on both configurations, then signoff/pending
 ```
 
+The main job runs the pattern bench, in which the pointer controller writes sixteen checkerboard
+hits into the transistor macro and the serialiser reads them back, and ends with a table of the
+sixteen hits as the column wrote them and as the serialiser received them, read from the run's
+log (`tools/hit_table.py`). `make CORNER=ss_1v08_m40C` runs it at another corner. The table
+only shows the words; the rows of `make test` judge them.
+
 The project needs the sign-off command `signoff` (installed on the design machines and in CI),
 ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`,
-default /opt/eda/bin/python3) for the layout script, and Python 3 with numpy, scipy (the model)
-and pytest (`.ci/run` installs these three). The decks name the kit's standard cells without
-including them; signoff supplies them from the kit under `$PDK_ROOT`. `make crossings`,
-`make budget` and `make tails` are recorded runs outside CI (doc/corner_crossings.md,
-doc/error_budget.md, doc/tails.md), and `make model CORNER=...` runs the model at one corner.
-Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until then every unmet row and every part not built stands in `signoff/pending`, which
+default /opt/eda/bin/python3) for the layout script, Verilator and Icarus Verilog for the
+controller's co-simulation and benches, OpenROAD, Yosys and the stock OpenROAD flow under
+`$FLOW_HOME` for the controller's flow, and Python 3 with numpy, scipy (the model), cocotb and
+pytest (`.ci/run` installs these four and checks for the tools). The decks name the kit's
+standard cells without including them; signoff supplies them from the kit under `$PDK_ROOT`.
+Recorded runs outside CI: `make crossings`, `make budget`, `make tails` and `make inverse`
+(doc/corner_crossings.md, doc/error_budget.md, doc/tails.md, doc/inverse_pattern.md), and
+`make energy` and `make plots` (needs matplotlib) for doc/datasheet.md. `make model CORNER=...`
+runs the model at one corner. Only a last line of SIGNOFF PASS from `signoff run` is signed
+off. Until then every unmet row and every part not built stands in `signoff/pending`, which
 `make test` prints.
 
 ## Ports
@@ -169,13 +179,15 @@ separate one-shot on the clock edge is used.
 |---|---|
 | spice/ | one block a file: fb_bitcell, fb_array, fb_replica, fb_rowdec, fb_precharge, fb_wdrv, fb_sa, fb_ctrl, and the top level flare_bank |
 | layout/ | `fb_array.py`, the klayout.db script that draws the cell and tiles the array (GDS into build/gds/), and `plot.py` for the two PNGs in doc/ |
-| benches/ | ngspice testbenches; the decks that hold the array are written by `benches/gen_decks.py`, their starting operating points (`*_op.txt`) by `benches/gen_op.py`; `crossings.py` runs the corner crossings |
-| tools/margin.py | butterfly-curve margin extractor used by the SNM bench |
+| benches/ | ngspice testbenches; the decks that hold the array are written by `benches/gen_decks.py` (the energy deck by `gen_energy.py`), their starting operating points (`*_op.txt`) by `benches/gen_op.py`; `crossings.py` runs the corner crossings; `cosim/` holds the pattern bench's logic and `ctrl/` the controller's cocotb bench and reset test |
+| tools/ | `margin.py`, the butterfly-curve margin extractor used by the SNM bench; `hit_table.py` for the main job's table; `datasheet_tables.py` and `datasheet_plots.py` for doc/datasheet.md |
+| rtl/ | `fb_fifo_ctrl.sv`, the pointer controller |
+| flow/ | the controller through the stock OpenROAD flow: `run_flow.py`, `config.mk`, `constraint.sdc`, `corner_timing.tcl` |
 | model/ | the yield model (`flare_bank_model.py`), its signoff command (`run_model.py`) with its decks, and `tails.py` for `make tails` |
 | tests/ | pytest tests; `tests/cases/` holds the inputs the project writes |
 | signoff/ | `flare_bank.toml` (the macro: benches, cells, own rows, the two circuit faults), `flare_bank_array.toml` (the drawn array: DRC, LVS, array standby, the layout fault), the locked limits, and `pending` |
 | tests/faults/ | the planted faults, each a patch whose first lines say it is a deliberate test bug |
-| doc/ | error budget, design review findings, design failures, corner crossings, margin tails, layout pictures |
+| doc/ | datasheet (with its plots in doc/plots/), error budget, design review findings, design failures, corner crossings, margin tails, inverse pattern, layout pictures |
 
 ## Layout
 
@@ -210,14 +222,19 @@ their preset just before the first access (`preset_held`, which must be 512), an
 CE-low clock edge first. That edge clocks none of the gated flops, so the flops' starting
 guesses stand until the first active edge. The clock and every input come from kit buffers fed
 by timed sources; each input changes half a period before the edge that takes it, clear of
-setup and hold, which have their own bench. Each Q is loaded by the D input stage of a kit flop
+setup and hold, which have their own bench. In the pattern bench the pointer controller drives
+the pins instead, through d_cosim's bridges and the same kit buffers, so they change 0.21 to
+0.29 ns after the CLK pin's edge, as a kit flop's output would; its Q inputs are taken behind the
+same loads. Each Q is loaded by the D input stage of a kit flop
 (sg13g2_dfrbp_1, its three input devices as the kit draws them) and 5 fF. The macro has its own
 supply source, so the current figures exclude the bench cells.
 
 | bench | circuit | figures |
 |---|---|---|
-| pattern | whole macro: 16 checkerboard writes then 16 reads | bits_correct, rbl_drop_at_wlen_mv (signed: negative while RBL is above VDD), preset_held, each word read |
+| pattern | whole macro driven by the pointer controller in d_cosim: the column's 16 checkerboard hits until full, then 16 reads by the serialiser until empty | bits_correct (right at the Q pin and as received), flag_errors and flag_cycles, rbl_drop_at_wlen_mv (signed: negative while RBL is above VDD), preset_held, launch_min_ps and launch_max_ps (CLK pin to the A0 and D0 pins), hit_written_N and hit_received_N |
 | unique | whole macro: 16 writes of data unique to each address, 16 reads | bits_correct, preset_held |
+| inverse | whole macro, driven at the pins: cells preset to the checkerboard, 16 writes of its inverse, 16 reads (`make inverse`, not in CI) | bits_correct, preset_held, rbl_drop_at_wlen_mv |
+| energy | the active bench's cycles with the array and its column periphery, the row decoder, the control and the pin receivers each on its own supply source (`make energy`, not in CI) | i_vdda_ua, i_vddr_ua, i_vddc_ua, i_vddi_ua, i_total_ua, energy_cycle_pj |
 | access | whole macro: word 15 and word 0 of opposite data, read 0, then 15, then 0 | t_access_ns (slowest Q bit, both edges), sae_q_margin_ns |
 | standby | whole macro after four writes; CLK stopped low, then one read and CLK held high | i_standby_ua (the worse), standby_read_ok |
 | active | whole macro, alternating writes and reads, two idle cycles | i_active_ua, wordline pulses a cycle, Q hold, sa_write_max_mv and sa_write_max_pct (largest SA output in writes) |
@@ -290,6 +307,36 @@ changes little with it (-21.6, -25.7 and -25.1 at ff); at ss and sf, -40 C, the 
 sets it at 1.08 V and it falls steeply as the supply rises. The split against the offset is the
 smallest term everywhere, below -115.
 
+## Pointer controller
+
+`rtl/fb_fifo_ctrl.sv` turns the macro into a 16-deep FIFO between the column and the
+serialiser (ports and cycle in doc/datasheet.md). It keeps a write and a read pointer with one
+bit more than the address, so equal addresses tell full from empty, and registered full and
+empty flags. A write and a read asked for in the same cycle go to the write while there is room;
+the refused read sees rd_ready low and asks again, and the pointers move only on an accepted
+request. An accepted request sets the macro's CE, WE, A and D at its edge, the macro takes them
+at the next, and a read's Q is taken at the edge after that.
+
+| bench | what it runs | figures |
+|---|---|---|
+| ctrl_bench | cocotb on Icarus (`benches/ctrl/`): the controller around a functional model of the macro (writes at the edge, Q changes 5 ns after a read's edge and holds otherwise, X on CE, WE, or on A and D with CE high flagged), checked after every edge against a reference queue; directed cases and 20,000 random accepted requests from a fixed seed | failures, tests, transactions |
+| ctrl_reset | Icarus (`benches/ctrl/reset_test.sv`): every output bit checked for x or z at nine points in and after reset, with every input known but Q | unknown_outputs, output_bits_checked, unknown_before_reset (must be above 0, or the test could not see an x) |
+| ctrl_flow | `flow/run_flow.py`: the stock OpenROAD flow for ihp-sg13g2 to a routed and filled block, then `flow/corner_timing.tcl` on the final database and its parasitics, one corner at a time, with a 5% derate | setup_slack_ns, hold_slack_ns (worst of slow and fast), route_violations, core_area_um2, cell_count |
+
+The flow's SDC (`flow/constraint.sdc`) gives the macro's pins the macro's own promises: an output
+delay of 1.0 ns (setup) and 0 ns (hold) on CE, WE, A and D, and an input delay of 5.0 ns (the
+access time) on Q, with 0 ns as its minimum. The column and serialiser sides get 30% of the
+period each way. The flow's `make lvs` fails as installed, so the script stops at the routed
+block and does not run it; the block's GDS and LVS are not part of the specification. The
+planted logic fault, `tests/faults/ctrl_full_late.patch`, computes full from the pointers before
+the edge instead of after it, so full rises one cycle late and a write into a full buffer
+overwrites the oldest word; the cocotb bench must fail on it.
+
+In the pattern bench the same controller drives the transistor macro through ngspice's d_cosim.
+`make cosim` compiles `benches/cosim/fb_pattern_top.sv` (the controller, a column that offers
+the sixteen checkerboard hits and a serialiser that reads once it sees full) with Verilator
+through `ngspice vlnggen` into build/cosim/.
+
 ## CPU time
 
 The CPU minutes of each bench in the clean-clone run of commit 6ded3fb, on 8 cores with every
@@ -349,10 +396,9 @@ estimate with this run's run times put the end of the run no earlier.
 
 ## What is not built yet
 
-The SystemVerilog pointer controller with its cocotb bench, its reset test, its OpenROAD flow
-and its co-simulation with the transistor bench, the logic fault, the inverse-pattern make
-target, the datasheet, the energy table by block and the per-pixel configuration register are
-not built. Each stands in `signoff/pending`. The periphery (decoder, precharge, write drivers,
-sense amplifiers and control) is not drawn; it is simulated as schematics with estimated wire
-loads on PCHB, SAE, ISO and WEN. The wordlines are not strapped, and their poly resistance is
-counted in the error budget only.
+The per-pixel configuration register of the specification's later phase is not built, and
+stands in `signoff/pending`. The periphery (decoder, precharge, write drivers, sense amplifiers
+and control) is not drawn; it is simulated as schematics with estimated wire loads on PCHB, SAE,
+ISO and WEN. The wordlines are not strapped, and their poly resistance is counted in the error
+budget only. The controller's routed block is not taken to GDS or LVS (the flow's `make lvs`
+fails as installed), since the specification asks for routing and timing only.
