@@ -10,6 +10,8 @@ which carries exactly a column's load, while the selected cells discharge their 
 RBL has fallen far enough, a done latch ends the wordline pulse and, in a read, fires the sense
 amplifiers. The timing therefore follows the cell current over process, supply and temperature.
 
+The datasheet, doc/datasheet.md, gives the ports, the cycle and pin timing, every figure at
+every corner, the energy by block and the main curves.
 
 ## Block diagram
 
@@ -38,10 +40,11 @@ amplifiers. The timing therefore follows the cell current over process, supply a
 fb_array is drawn (see Layout) and passes the kit's DRC and LVS; every bench that holds the
 array simulates its extracted netlist (capacitance only) with the periphery as schematics. The
 "From" column says which. The table is signoff's own `spec/table.md` from `.ci/run` on a clean
-clone of commit 6ded3fb, with that column added and the five rows of the pointer controller,
-which is not built, left out. That run ended SIGNOFF OPEN: every row below is met, and the only
-rows that failed are the five of the pointer controller, which stand in `signoff/pending`. The
-array's own configuration ended SIGNOFF PASS in the same run. The split and access rows leave
+clone of commit d81d6c7, with that column added. That run ended SIGNOFF PASS for both
+configurations: every row below is met, the goals and the three planted faults of the macro's
+configuration pass, and the array's own configuration (DRC, LVS, array standby, the layout
+fault) passes. `signoff/pending` now holds only the per-pixel configuration register of the
+later phase (What is not built yet, at the end of this page). The split and access rows leave
 out the wordline's poly resistance, which extraction does not see; the error budget counts it
 (Wordline lag, below).
 
@@ -60,12 +63,19 @@ out the wordline's poly resistance, which extraction does not see; the error bud
 | active current at 50 MHz, alternating read and write, typical corner, 1.2 V, 27 C | at most 100 | 78.483 | uA | tt_1v20_27C | met | extracted array, schematic periphery |
 | model against transistors: bitline split at sense enable, absolute error | at most 10 | 4.7444 | % | ff_1v32_105C | met | model, from block runs on schematic cells and the extracted array |
 | model-predicted macro yield, slow corner, 1.08 V, 105 C | at least 99.9 | 100 | % | ss_1v08_m40C temp=105 | met (stretch) | model, from block runs on schematic cells and the extracted array |
+| self-checking cocotb bench of the pointer controller around a functional SRAM model: failed tests | at most 0 | 0 | tests | tt_1v20_27C | met | RTL |
+| Icarus reset test of the pointer controller: outputs unknown after reset | at most 0 | 0 | outputs | tt_1v20_27C | met | RTL |
+| pointer controller after the stock OpenROAD flow: setup slack at the slow and fast corners | at least 0 | 6.6352 | ns | tt_1v20_27C | met | routed block |
+| pointer controller after the stock OpenROAD flow: hold slack at the slow and fast corners | at least 0 | 0.1541 | ns | tt_1v20_27C | met | routed block |
+| pointer controller after the stock OpenROAD flow: routing violations | at most 0 | 0 | violations | tt_1v20_27C | met | routed block |
 | drawn 16x16 array with its replica column: area | no limit | 1990.6 | um2 | the bounding box of fb_array | measured (stretch) | layout |
+| pointer controller after the stock OpenROAD flow: core area | no limit | 9812.3 | um2 | tt_1v20_27C | measured (stretch) | routed block |
+| pattern bench, co-simulated controller: cycles in which full or empty differs from the sequence, of the 34 sampled | at most 0 | 0 | cycles | tt_1v20_27C | met | extracted array, schematic periphery |
 | setup at the pins, worst of CE, WE, A0 and D0 over both edges, at a 10% push-out of the captured output | at most 1 | 0.83964 | ns | ss_1v08_m40C temp=105 | met | schematic |
 | hold at the pins, worst of CE, WE, A0, D0 and a write whose WE, A0 and D0 arrive just after a read's edge; positive means the input must stay after CLK | at most 0 | -0.15844 | ns | ff_1v32_105C temp=-40 | met | schematic |
 | setup and hold bench: column 0's storage nodes at their preset level just before the first active edge, the fewest of its runs | at least 32 | 32 | nodes | ss_1v08_m40C temp=-40 | met | schematic |
 | 16 writes of data unique to each address ({~A, A, ~A, A}) then 16 reads: bits read back correctly | at least 256 | 256 | bits | tt_1v20_27C | met | extracted array, schematic periphery |
-| RBL below VDD at the start of any wordline pulse in the pattern run | at most 50 | -12.805 | mV | fs_1v08_105C | met | extracted array, schematic periphery |
+| RBL below VDD at the start of any wordline pulse in the pattern run | at most 50 | -12.778 | mV | fs_1v08_105C | met | extracted array, schematic periphery |
 | Q bits that move during a write or an idle cycle | at most 0 | 0 | bits | tt_1v20_27C | met | extracted array, schematic periphery |
 | wordline pulses in each active cycle, fewest | at least 1 | 1 | pulses | tt_1v20_27C | met | extracted array, schematic periphery |
 | wordline pulses in each active cycle, most | at most 1 | 1 | pulses | tt_1v20_27C | met | extracted array, schematic periphery |
@@ -101,6 +111,9 @@ out the wordline's poly resistance, which extraction does not see; the error bud
 | array standby current, ff, 1.32 V, 105 C, extracted array alone | 0.74 uA (limit 30), 512 storage nodes at their preset | same run, `signoff run signoff/flare_bank_array.toml`: DRC no violation, LVS 1632 devices and 52 ports match, the layout fault caught, SIGNOFF PASS |
 | planted write-driver fault (tests/faults/wdrv_min_width.patch) | write slack -2697.7 ps at sf, caught by write_slack_nominal | same run |
 | planted bitcell fault (tests/faults/bitcell_pullup_as_pulldown.patch) | bit failure -1.21 log10 at sf 1.08 V -40 C, caught by model_bit_failure | same run |
+| planted logic fault (tests/faults/ctrl_full_late.patch) | 5 of 8 cocotb tests fail, caught by controller_bench | same run |
+| pattern bench, CLK pin to the A0 and D0 pins (controller launch through d_cosim's bridges and kit buffers) | 211 ps (ff) to 289 ps (ss) | same run, `spec/pattern/<corner>/run.log` |
+| pointer controller: setup and hold slack, slow / fast corner, 5% derate | setup 6.635 / 7.411 ns, hold 0.367 / 0.154 ns; 307 cells (52 flops) | same run, `spec/ctrl_flow/tt_1v20_27C/command.log` |
 | sense-amplifier output in writes, sf, 1.32 V, 105 C | 0.042% of VDD (0.55 mV) | `make crossings` on commit b2d4c15, clean tree (doc/corner_crossings.md); spice/ is unchanged since |
 | setup and hold, ss 1.32 V -40 C and ff 1.08 V 105 C | setup 0.518 and 0.582 ns, hold -0.164 and -0.243 ns | the same crossings run |
 
@@ -123,7 +136,8 @@ The main job runs the pattern bench, in which the pointer controller writes sixt
 hits into the transistor macro and the serialiser reads them back, and ends with a table of the
 sixteen hits as the column wrote them and as the serialiser received them, read from the run's
 log (`tools/hit_table.py`). `make CORNER=ss_1v08_m40C` runs it at another corner. The table
-only shows the words; the rows of `make test` judge them.
+only shows the words; the rows of `make test` judge them. In the CI run of commit d81d6c7 the
+pattern run at tt shows 0xAAAA and 0x5555 in turn, written and received alike.
 
 The project needs the sign-off command `signoff` (installed on the design machines and in CI),
 ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`,
@@ -185,7 +199,7 @@ separate one-shot on the clock edge is used.
 | flow/ | the controller through the stock OpenROAD flow: `run_flow.py`, `config.mk`, `constraint.sdc`, `corner_timing.tcl` |
 | model/ | the yield model (`flare_bank_model.py`), its signoff command (`run_model.py`) with its decks, and `tails.py` for `make tails` |
 | tests/ | pytest tests; `tests/cases/` holds the inputs the project writes |
-| signoff/ | `flare_bank.toml` (the macro: benches, cells, own rows, the two circuit faults), `flare_bank_array.toml` (the drawn array: DRC, LVS, array standby, the layout fault), the locked limits, and `pending` |
+| signoff/ | `flare_bank.toml` (the macro: benches, cells, own rows, the two circuit faults and the logic fault), `flare_bank_array.toml` (the drawn array: DRC, LVS, array standby, the layout fault), the locked limits, and `pending` |
 | tests/faults/ | the planted faults, each a patch whose first lines say it is a deliberate test bug |
 | doc/ | datasheet (with its plots in doc/plots/), error budget, design review findings, design failures, corner crossings, margin tails, inverse pattern, layout pictures |
 
@@ -285,8 +299,9 @@ figures at the floors remain the fit's extrapolation. The run took 39 minutes 27
 and 264 CPU-minutes, eight ngspice processes at a time (two corners, four chunks of 200 seeds
 each).
 
-The model at each corner where CI runs it, from the same clean-clone run of commit 6ded3fb
-(`spec/model/<corner>/command.log`). The errors are absolute, against that corner's own
+The model at each corner where CI runs it, from the same clean-clone run of commit d81d6c7
+(`spec/model/<corner>/command.log`); every figure but the CPU time is the same as in the run of
+commit 6ded3fb. The errors are absolute, against that corner's own
 nominal split run; the rows allow 10%. The bit-failure figures are log10 of the probability
 from the fitted Gaussians' tails, far beyond anything 50 samples count, so they rank the corners
 and supplies rather than state a rate; the band's upper end at 1.08 V takes the 95% ends of
@@ -294,12 +309,12 @@ each mean and sigma. The yield of 256 bits is 100% to the printed digits at ever
 
 | corner | split error (%) | interval error (%) | split at the trip, error (%) | bit failure at 1.08 / 1.20 / 1.32 V (log10, band's upper end at 1.08 V) | macro yield at the corner's supply, band's lower end (%) | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt_1v20_27C | 2.73 | 2.58 | 1.82 | -32.6 / -54.9 / -60.3 (-20.3) | 100 (100) | 226 |
-| ss_1v08_m40C | 1.53 | 1.99 | 2.35 | -16.8 / -33.7 / -57.3 (-10.4) | 100 (100) | 234 |
-| ss_1v08_m40C at 105 C | 2.04 | 1.70 | 1.24 | -33.9 / -55.9 / -61.4 (-21.2) | 100 (100) | 224 |
-| ff_1v32_105C | 4.74 | 3.76 | 1.55 | -21.6 / -25.7 / -25.1 (-13.5) | 100 (100) | 221 |
-| sf_1v08_m40C | 1.67 | 1.71 | 1.48 | -14.8 / -31.4 / -54.2 (-9.2) | 100 (100) | 228 |
-| fs_1v08_105C | 2.66 | 2.40 | 1.67 | -22.5 / -28.1 / -28.5 (-14.0) | 100 (100) | 220 |
+| tt_1v20_27C | 2.73 | 2.58 | 1.82 | -32.6 / -54.9 / -60.3 (-20.3) | 100 (100) | 293 |
+| ss_1v08_m40C | 1.53 | 1.99 | 2.35 | -16.8 / -33.7 / -57.3 (-10.4) | 100 (100) | 274 |
+| ss_1v08_m40C at 105 C | 2.04 | 1.70 | 1.24 | -33.9 / -55.9 / -61.4 (-21.2) | 100 (100) | 285 |
+| ff_1v32_105C | 4.74 | 3.76 | 1.55 | -21.6 / -25.7 / -25.1 (-13.5) | 100 (100) | 265 |
+| sf_1v08_m40C | 1.67 | 1.71 | 1.48 | -14.8 / -31.4 / -54.2 (-9.2) | 100 (100) | 282 |
+| fs_1v08_105C | 2.66 | 2.40 | 1.67 | -22.5 / -28.1 / -28.5 (-14.0) | 100 (100) | 279 |
 
 The largest of the three terms sets each figure (`snm_fail_*`, `write_fail_*` and
 `sense_fail_*` in the same logs). At ff and fs the read SNM term sets it at every supply and
@@ -339,40 +354,51 @@ through `ngspice vlnggen` into build/cosim/.
 
 ## CPU time
 
-The CPU minutes of each bench in the clean-clone run of commit 6ded3fb, on 8 cores with every
+The CPU minutes of each bench in the clean-clone run of commit d81d6c7, on 8 cores with every
 run single-threaded and no other run of the project on the machine, taken as each run's wall
-time (from its deck's creation to its log's last write). The whole `.ci/run` took 33 minutes
-53 s of wall time and 210 CPU-minutes (user and system time of the whole job, GNU time), against
-the 45 minutes asked for; the aim of 30 is not reached. The specification rows took 29.8 of
-those minutes and the two planted faults 3.6 (run side by side after the rows); the array's own
-configuration (DRC, LVS, extraction, array standby, layout fault) took 18 s. The runs were about
-a third shorter than in the run of commit 8a89deb (302 CPU-minutes, the setup and hold runs
-1170 s against 734 s now) on the same machine; what else that machine ran then was not
-recorded.
+time (from its deck's creation to its log's last write). The whole `.ci/run` took 40 minutes
+37 s of wall time and 259 CPU-minutes (user and system time of the whole job, GNU time), against
+the 50 minutes asked for with the logic and the co-simulation; the aim of 30 is not reached.
+The specification rows took 36.1 of those minutes and the three planted faults 3.6 (run side by
+side after the rows); the array's own configuration (DRC, LVS, extraction, array standby,
+layout fault) took 20 s. The benches that this run shares with the run of commit 6ded3fb (210
+CPU-minutes, 33 minutes 53 s) took 20 to 50% longer each here (split 56 against 37
+CPU-minutes, its longest sample 32 s against 18 s), with unchanged decks; the machine ran
+nothing else of the project in either run, and the cause was not found.
 
 | bench | runs | CPU minutes | longest run (s) |
 |---|---|---|---|
-| setup_hold | 4 | 43 | 734 |
-| pattern | 5 | 41 | 520 |
-| split | 150 | 37 | 18 |
-| model | 6 | 23 | 235 |
-| access | 10 | 16 | 115 |
-| active | 5 | 12 | 159 |
-| offset | 150 | 10 | 6 |
-| write_slack | 62 | 9 | 12 |
-| unique | 1 | 7 | 445 |
-| wm | 250 | 2 | 1 |
-| snm | 250 | 2 | 1 |
-| standby | 1 | 1 | 90 |
+| split | 150 | 55.8 | 32 |
+| setup_hold | 4 | 50.6 | 856 |
+| pattern (co-simulated) | 5 | 44.0 | 555 |
+| model | 6 | 28.4 | 297 |
+| access | 10 | 16.7 | 111 |
+| offset | 150 | 14.9 | 11 |
+| active | 5 | 13.3 | 167 |
+| write_slack | 62 | 12.0 | 16 |
+| unique | 1 | 8.6 | 514 |
+| wm | 250 | 2.8 | 1 |
+| snm | 250 | 2.0 | 1 |
+| standby | 1 | 1.7 | 102 |
+| ctrl_flow | 1 | 1.2 | 73 |
+| ctrl_bench | 1 | 0.1 | 7 |
+| ctrl_reset | 1 | 0.0 | 0.4 |
 | faults: bitcell_pullup_as_pulldown (model at sf) | 1 | 3.5 | 212 |
-| faults: wdrv_min_width (write slack at sf and ss) | 2 | 0.4 | 13 |
-| total | | 208 | |
+| faults: wdrv_min_width (write slack at sf and ss) | 2 | 0.3 | 9 |
+| faults: ctrl_full_late (cocotb bench) | 1 | 0.0 | 0.8 |
+| total | | 256 | |
 
-The model prints its own CPU time with that of the simulators it runs (`model_cpu_s`): 220 to
-234 s a corner in this run (226 s at tt, 234 s at ss 1.08 V -40 C), most of it in the 50 snm,
+The model prints its own CPU time with that of the simulators it runs (`model_cpu_s`): 265 to
+293 s a corner in this run (293 s at tt, 274 s at ss 1.08 V -40 C), most of it in the 50 snm,
 50 wm and 30 offset samples at 1.08 V and the nominal split deck. A timing of one model run at
 ss before the bench joined the rows was made while it was built but not recorded, so the table
-gives the CI run's figure only.
+gives the CI runs' figures only. The flow prints its own wall and CPU time (`flow_wall_s`,
+`flow_cpu_s`): 72.9 s and 82.9 s in this run.
+
+The recorded runs outside CI for this commit, on the same clean clone after CI: `make inverse`
+took 13 minutes of wall time and 34 CPU-minutes (five runs, four at a time), `make energy` one
+run of 2.4 minutes, and `make plots` 12.8 CPU-minutes (nine access runs and one split run, plus
+the split run again by hand for its waveforms, about 25 s).
 
 Where the time went was measured before cutting (ngspice's own accounting, `.option acct`, on
 hand runs of signoff's decks). The whole-macro benches lost their 39 kit flops (about 900
@@ -385,11 +411,14 @@ whole-macro run (doc/failures.md). What is left is transient: a split sample spe
 iterations at about 25 ms each, almost all of it in evaluating the transistor models; each of
 the setup and hold bench's six transients a run spends 150 of its 168 s in the model evaluation
 of its 1,362 devices.
-Most of the wall time is the benches' CPU time spread over 8 cores (208 CPU-minutes are 26
+Most of the wall time is the benches' CPU time spread over 8 cores (256 CPU-minutes are 32
 minutes). Signoff starts the runs in the order of the rows, the specification's first; the
-pattern runs start at once, the six model runs 13.7 minutes into the rows and the four setup and
-hold runs, the longest, between 15.2 and 17.5 minutes. Those four were the last to end, 25.1 to
-29.7 minutes into the rows.
+pattern runs start at once, the six model runs 17.3 minutes into the rows, the flow at 19.1 and
+the four setup and hold runs, the longest, between 20.0 and 21.9 minutes. Those four were the
+last to end, 31.8 to 36.0 minutes into the rows.
+The co-simulated pattern runs cost about what the pin-driven ones did (longest 555 s against
+520 s in the run of commit 6ded3fb), because the deck keeps ngspice's truncation tolerance at
+the 7 of the other benches (doc/failures.md).
 Splitting the setup and hold searches into three runs a corner was tried (at ss the same setup
 and hold to within 0.4 ps) and dropped: it took 17% more CPU time, and a list-scheduling
 estimate with this run's run times put the end of the run no earlier.

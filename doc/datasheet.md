@@ -36,16 +36,21 @@ within the access time, and the controller takes it at the next rising edge. In 
 holds. An idle cycle (CE low) clocks no flop inside the macro.
 
 ```
-            edge n                  edge n+1                edge n+2
-              |                       |                       |
-CLK   ________/‾‾‾‾‾‾‾‾‾‾‾\___________/‾‾‾‾‾‾‾‾‾‾‾\___________/‾‾‾‾‾‾
-CE    ==X===== 1 =====================X===== 1 =====================X== 0
-WE    ==X===== 0 (read word 3) =======X===== 1 (write word 7) ======X==
-A, D  ==X===== A=3 ===================X===== A=7, D ================X==
-          |<-tsu->|<-th->|
-Q     ================X====== word 3 =====================================
-              |<-tacc->|
+                edge n                     edge n+1                   edge n+2
+                  |                          |                          |
+CLK    ___________/--------------\___________/--------------\___________/--
+CE     X========== 1 ==========X=========== 1 ============X========= 0 =========
+WE     X========== 0 ==========X=========== 1 ============X=====================
+A, D   X======== A = 3 ========X===== A = 7, D = hit =====X=====================
+        |<- tsu ->|<- th ->|
+Q      ======= last word read ======X===== word 3, held through the write ======
+                  |<---- tacc ----->|
 ```
+
+At edge n the macro takes a read of word 3, and Q shows word 3 at most tacc later. At edge n+1
+it takes a write of word 7, and Q holds. An input must be stable from tsu before each rising
+edge until th after it; both are at most the values below, and a negative th means the input
+may change before the edge.
 
 | parameter | limit | worst found | where | from |
 |---|---|---|---|---|
@@ -83,10 +88,49 @@ accepted request sets mem_ce, mem_we, mem_addr and mem_d at its edge, the macro 
 the next edge, and a read's Q is taken into rd_data at the edge after that, 20 ns after the
 macro's edge against an access time of at most 5 ns.
 
+The controller is checked by a cocotb bench around a functional model of the macro, by an
+Icarus reset test, and through the stock OpenROAD flow for ihp-sg13g2 (README, Pointer
+controller). Its SDC gives the macro's pins the macro's own promises (output delays of 1.0 ns
+for setup and 0 ns for hold on CE, WE, A and D, an input delay of 5.0 ns on Q), and the
+routed block is timed one corner at a time at the kit's slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) standard-cell corners with a 5% derate. In the pattern bench the same controller,
+compiled by Verilator, drives the transistor macro.
+
+| figure | value | limit |
+|---|---|---|
+| cocotb bench: failed tests (8 tests, 21,026 accepted requests) | 0 | 0 |
+| reset test: output bits unknown after reset (387 checked) | 0 | 0 |
+| setup slack, slow / fast corner, 5% derate | 6.635 / 7.411 ns | at least 0 |
+| hold slack, slow / fast corner, 5% derate | 0.367 / 0.154 ns | at least 0 |
+| routing violations | 0 | 0 |
+| cells (without fill), of them flops | 307, 52 | |
+| core area | 9812 um2 | reported |
+
+These are the figures of the clean-clone CI run of commit d81d6c7. The worst setup path runs
+from wr_req to rd_ready, the combinational side path, and the hold slack is set by inputs with
+a 0 ns minimum delay, which the flow repaired with hold buffers; the SPEF comes from the
+platform's one extraction corner and serves both timing corners.
+
 ## Active energy
 
 The active bench's cycles (four writes and four reads alternating at 50 MHz, every write
 flipping its cells) with each block on its own supply source, at tt, 1.2 V, 27 C:
+
+| block | current (uA) | energy a cycle (pJ) | share |
+|---|---|---|---|
+| array with its column periphery (cells, replica column, precharge, write drivers, sense amplifiers) | 34.2 | 0.821 | 44% |
+| row decoder and wordline drivers | 6.2 | 0.149 | 8% |
+| control (clock gates, flops, self-timing, Q latches and drivers) | 32.5 | 0.779 | 41% |
+| pin receivers (CLK inverters, CE, WE, A and D input buffers) | 5.6 | 0.134 | 7% |
+| total | 78.5 | 1.884 | |
+
+The run is `make energy` (the energy bench, benches/gen_energy.py) on a clean clone of commit
+d81d6c7, extracted array and schematic periphery. Its total, 78.5 uA, equals the active bench's
+78.483 uA in that commit's CI run (the limit is 100 uA), so the split loses nothing. The bench
+derives a copy of the top level and of fb_ctrl with one supply net per block, and the sources
+that drive and load the pins sit on their own supply outside these figures. The control takes
+about as much as the array: its clock buffers, gates and flops switch in every access, while a
+write or a read moves one wordline and the bitlines of 16 columns.
 
 ## Figures at every corner
 
@@ -96,6 +140,89 @@ has them; a mean or sigma row gives that statistic). A blank cell is a corner wh
 not run.
 
 <!-- figures: written by tools/datasheet_tables.py; edit the script, not this part -->
+
+The tables are written by tools/datasheet_tables.py from `spec/values.csv` of the clean-clone CI run of commit d81d6c7 (`.ci/run`, SIGNOFF PASS); edit the script, not the tables. "From" names the source: extracted array (with the periphery as schematics), schematic, model, RTL, routed block or layout.
+
+### Function and timing
+
+| Row | Limit | Unit | tt | ss | ff | sf | fs | From |
+|---|---|---|---|---|---|---|---|---|
+| 16 checkerboard writes then 16 reads at 50 MHz, typical corner: bits read back correctly | at least 256 | bits | 256 |  |  |  |  | extracted array |
+| 16 checkerboard writes then 16 reads at 50 MHz, every corner: bits read back correctly | at least 256 | bits | 256 | 256 | 256 | 256 | 256 | extracted array |
+| read access, clock edge to data out, at 1.08 V and both ends of the temperature range | at most 5 | ns | 2.202 | 2.747 | 1.808 | 2.236 | 2.22 | extracted array |
+| pattern bench, co-simulated controller: cycles in which full or empty differs from the sequence, of the 34 sampled | at most 0 | cycles | 0 | 0 | 0 | 0 | 0 | extracted array |
+| setup at the pins, worst of CE, WE, A0 and D0 over both edges, at a 10% push-out of the captured output | at most 1 | ns |  | 0.8396 | 0.397 |  |  | schematic |
+| hold at the pins, worst of CE, WE, A0, D0 and a write whose WE, A0 and D0 arrive just after a read's edge; positive means the input must stay after CLK | at most 0 | ns |  | -0.2429 | -0.1584 |  |  | schematic |
+| setup and hold bench: column 0's storage nodes at their preset level just before the first active edge, the fewest of its runs | at least 32 | nodes |  | 32 | 32 |  |  | schematic |
+| 16 writes of data unique to each address ({~A, A, ~A, A}) then 16 reads: bits read back correctly | at least 256 | bits | 256 |  |  |  |  | extracted array |
+| RBL below VDD at the start of any wordline pulse in the pattern run | at most 50 | mV | -15.05 | -13.16 | -16.43 | -13.9 | -12.78 | extracted array |
+| SAE fall after the slowest Q bit has moved, in both reads of the access bench | at least 0 | ns | 8.579 | 8.241 | 8.808 | 8.525 | 8.578 | extracted array |
+| pattern bench: storage nodes at their preset level just before the first access | at least 512 | nodes | 512 | 512 | 512 | 512 | 512 | extracted array |
+| unique bench: storage nodes at their preset level just before the first access | at least 512 | nodes | 512 |  |  |  |  | extracted array |
+| access bench: storage nodes at their preset level just before the first access | at least 512 | nodes | 512 | 512 | 512 | 512 | 512 | extracted array |
+| write slack, the smallest of 30 samples of cell and replica mismatch (about 2 sigma out, not the tail cell): wordline fall after the flipped storage node crosses VDD/2 | at least 0 | ps |  | 698.6 |  | 550.6 |  | schematic |
+| write slack, mean of 30 samples of cell and replica mismatch | at least 0 | ps |  | 739.8 |  | 583.9 |  | schematic |
+| write slack, sigma of 30 samples of cell and replica mismatch | at most 200 | ps |  | 22.96 |  | 18.6 |  | schematic |
+| write slack bench: the replica timing ends the wordline pulse within the run, in every sample | at least 1 | pulses |  | 1 |  | 1 |  | schematic |
+| write slack without mismatch, the row that the planted write-driver fault is aimed at | at least 0 | ps |  | 750.1 |  | 592.3 |  | schematic |
+
+### Margins and matching
+
+| Row | Limit | Unit | tt | ss | ff | sf | fs | From |
+|---|---|---|---|---|---|---|---|---|
+| read static noise margin at 1.08 V, mean of 50 mismatch samples | at least 40 | mV | 206.1 | 243.7 | 151.4 | 246.5 | 152.9 | schematic |
+| read static noise margin at 1.08 V, sigma of 50 mismatch samples | at most 125 | mV | 7.632 | 7.593 | 7.923 | 7.639 | 7.806 | schematic |
+| write margin at 1.08 V (highest bitline voltage that still flips the cell), mean of 50 samples | at least 150 | mV | 365.2 | 302.9 | 431.3 | 290.6 | 445.4 | schematic |
+| write margin at 1.08 V, sigma of 50 mismatch samples | at most 232 | mV | 17.05 | 17.34 | 16.47 | 17.14 | 16.55 | schematic |
+| replica-timed bitline split at sense enable, smallest over cell, replica and sense-amplifier mismatch | at least 0 | mV | 1024 | 944.2 | 1025 | 856 | 927.1 | extracted array |
+| sense-amplifier input offset, sigma of 30 mismatch samples | at most 216 | mV | 5.264 | 4.832 | 7.154 | 4.999 | 5.121 | schematic |
+| sense-amplifier input offset, mean of 30 mismatch samples | at least -5, at most 5 | mV | -0.4844 | 0.0625 | -1.332 | -0.1602 | -0.457 | schematic |
+| split bench: both far columns (data 0 and data 1) resolved correctly, in every sample | at least 2 | reads | 2 | 2 | 2 | 2 | 2 | extracted array |
+| split bench: storage nodes at their preset level before CYC rises, in every sample | at least 512 | nodes | 512 | 512 | 512 | 512 | 512 | extracted array |
+
+### Supply current
+
+| Row | Limit | Unit | tt | ss | ff | sf | fs | From |
+|---|---|---|---|---|---|---|---|---|
+| standby current, clock stopped, fast corner, 1.32 V, 105 C | at most 30 | uA |  |  | 5.042 |  |  | extracted array |
+| active current at 50 MHz, alternating read and write, typical corner, 1.2 V, 27 C | at most 100 | uA | 78.48 |  |  |  |  | extracted array |
+| Q bits that move during a write or an idle cycle | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted array |
+| wordline pulses in each active cycle, fewest | at least 1 | pulses | 1 | 1 | 1 | 1 | 1 | extracted array |
+| wordline pulses in each active cycle, most | at most 1 | pulses | 1 | 1 | 1 | 1 | 1 | extracted array |
+| wordline pulses in idle cycles | at most 0 | pulses | 0 | 0 | 0 | 0 | 0 | extracted array |
+| wordlines above VDD/2 at the same time | at most 1 | wordlines | 1 | 1 | 1 | 1 | 1 | extracted array |
+| highest sense-amplifier output (SQ or SQB of any bit) in a write cycle, as a share of VDD | at most 10 | % | 0.03423 | 0.03127 | 0.04843 | 0.03577 | 0.03303 | extracted array |
+| standby bench: storage nodes at their preset level just before the first access | at least 512 | nodes |  |  | 512 |  |  | extracted array |
+| active bench: storage nodes at their preset level just before the first access | at least 512 | nodes | 512 | 512 | 512 | 512 | 512 | extracted array |
+| standby bench: the read before CLK stops high has completed (a Q bit read as 1) | at least 1 | reads |  |  | 1 |  |  | extracted array |
+
+### Model
+
+| Row | Limit | Unit | tt | ss | ff | sf | fs | From |
+|---|---|---|---|---|---|---|---|---|
+| model against transistors: bitline split at sense enable, absolute error | at most 10 | % | 2.731 | 1.533 | 4.744 | 1.665 | 2.663 | model |
+| model-predicted macro yield, slow corner, 1.08 V, 105 C | at least 99.9 | % |  | 100 |  |  |  | model |
+| model against transistors: wordline rise to SAE, absolute error | at most 10 | % | 2.585 | 1.994 | 3.765 | 1.71 | 2.397 | model |
+| model against transistors: bitline split at the detector's trip, absolute error | at most 10 | % | 1.822 | 2.354 | 1.546 | 1.484 | 1.673 | model |
+| model-predicted bit-failure probability at 1.08 V (read SNM, write margin, split against offset), as log10: at most 3.9 ppm | at most -5.408 | log10 |  |  |  | -14.8 |  | model |
+
+### Pointer controller
+
+| Row | Limit | Unit | tt | ss | ff | sf | fs | From |
+|---|---|---|---|---|---|---|---|---|
+| self-checking cocotb bench of the pointer controller around a functional SRAM model: failed tests | at most 0 | tests | 0 |  |  |  |  | RTL |
+| Icarus reset test of the pointer controller: outputs unknown after reset | at most 0 | outputs | 0 |  |  |  |  | RTL |
+| pointer controller after the stock OpenROAD flow: setup slack at the slow and fast corners | at least 0 | ns | 6.635 |  |  |  |  | routed block |
+| pointer controller after the stock OpenROAD flow: hold slack at the slow and fast corners | at least 0 | ns | 0.1541 |  |  |  |  | routed block |
+| pointer controller after the stock OpenROAD flow: routing violations | at most 0 | violations | 0 |  |  |  |  | routed block |
+| pointer controller after the stock OpenROAD flow: core area | no limit | um2 | 9812 |  |  |  |  | routed block |
+
+### Area
+
+| Row | Limit | Unit | tt | ss | ff | sf | fs | From |
+|---|---|---|---|---|---|---|---|---|
+| drawn 16x16 array with its replica column: area | no limit | um2 | 1991 |  |  |  |  | layout |
+
 <!-- end of figures -->
 
 ## Plots
@@ -103,3 +230,52 @@ not run.
 The plots are drawn by `tools/datasheet_plots.py` (`make plots`) from the model and access runs
 of the whole signoff run named above, and from an access sweep and one read run that `make
 plots` adds.
+
+### Read butterfly curves
+
+![butterfly](plots/butterfly_fs_105C.png)
+
+The 50 mismatch samples of the read SNM at fs, 1.08 V, 105 C, the corner of the smallest mean
+SNM, from the model's run at that corner (schematic cell).
+
+### Margin distributions
+
+![margins](plots/margin_distributions.png)
+
+The smaller SNM lobe at fs, 1.08 V, 105 C and the smaller write direction at sf, 1.08 V, -40 C,
+each over the 50 samples that CI draws, with the model's fit (the two lobes or directions as a
+joint Gaussian) and the specification's floor. `make tails` checked the fit against 2,000
+counted samples down to a share of 0.1% (doc/tails.md).
+
+### A read at the slow corner
+
+![read](plots/read_waveforms_ss.png)
+
+Word 0 read by the split bench at ss, 1.08 V, -40 C, without mismatch, on the extracted array:
+WL0 and RWL rise together, RBL falls under its four replica cells, the detector ends the
+wordline and raises SAE, and SQB15 resolves; BL15 discharges while BLB15 stays near VDD. Run by
+`make plots` on commit d81d6c7.
+
+### Access time against supply and temperature
+
+![access](plots/access_sweep.png)
+
+CLK to the slowest Q bit at tt, extracted array, from 2.20 ns at 1.08 V and 105 C to 1.37 ns at
+1.32 V and -40 C; the slowest corner (ss, 1.08 V, 105 C) gives 2.75 ns. Run by `make plots` on
+commit d81d6c7.
+
+### Bit failure and yield against supply
+
+![yield](plots/bit_failure_yield.png)
+
+The model's bit-failure probability (log10) and the failing share of 256-bit macros at the three
+supplies at each corner, from the model's runs in the CI run of commit d81d6c7; the dotted lines
+and the right panel take the pessimistic end of the fits' 95% bands. These are the Gaussian
+fits' extrapolations far below anything 50 samples count, so they rank the corners and supplies
+rather than state a rate.
+
+### Layout
+
+![array](fb_array.png)
+
+The drawn 16 x 16 array with its replica column (layout/fb_array.py, picture by layout/plot.py).

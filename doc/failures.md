@@ -237,3 +237,24 @@ corner's ten chunks of 200 seeds one after the other in one process, about ten s
 and signoff stopped the bench at its 120 minutes with about 1,200 samples done. model/tails.py
 now runs the chunks side by side, each in its own folder (TAIL_JOBS, four by default), and the
 run on commit 0d7cca9 took 39 minutes 27 s with eight processes.
+
+## Co-simulated controller gave wrong macro inputs above bit 31
+The first co-simulation top had one 41-bit output vector. ngspice's Verilator shim read the bits
+above bit 31 wrongly, so on a small deck of the top alone CE, WE, A3 to A0 and D15 to D13 came
+out stuck or wrong while the low bits were right. The top now has two output vectors of 22 and
+19 bits (macro pins, then the flags and the serialiser's word), and `make cosim` fails if
+Verilator's port order changes.
+
+## Co-simulated pattern ran twice as long
+ngspice cuts its truncation tolerance (trtol) from 7 to 1 in any deck that holds XSPICE devices,
+which doubled the time points of each access: over the first 52 ns the pin-driven deck took 281
+points, the same deck with one adc_bridge 497 and the co-simulated deck 542. The runs took 789 s
+at tt and 1060 s at ss, against at most 520 s before. The pattern deck sets xtrtol to 7, the
+tolerance of every other whole-macro bench (313 points), and its runs take 442 to 560 s. The
+first round at trtol 1 gave the same 256 bits and no flag error at tt, ss and ff.
+
+## Energy bench found no fb_ctrl helper cells
+The energy deck's first run stopped with "unknown subckt" for fb_ctrl_inv. The deck instantiates
+a copy of fb_ctrl with its pin receivers on their own supply, and signoff supplies
+spice/fb_ctrl.spice only to decks that use fb_ctrl itself. benches/gen_energy.py now copies the
+whole file with fb_ctrl renamed, so its helper cells come along.
