@@ -196,13 +196,13 @@ def waveforms(extra, plt, path):
 def access_sweep(extra):
     """t_access_ns of each (vdd, temp) of the tt sweep."""
     points = {}
+    runs = extra / "access" / "spec" / "access"
     for vdd in SWEEP_VDD:
         for temp in SWEEP_TEMP:
-            folder = extra / "access" / "spec" / "access" / f"tt_1v20_27C_temp_{float(temp):g}_vdd_{vdd:g}"
-            matches = sorted((extra / "access" / "spec" / "access").glob(
-                f"tt_1v20_27C_temp_{temp}*_vdd_{vdd:g}"))
+            name = f"tt_1v20_27C_temp_{temp}*_vdd_{vdd:g}"
+            matches = sorted(runs.glob(name))
             if len(matches) != 1:
-                raise PlotError(f"{folder}: {len(matches)} runs")
+                raise PlotError(f"{runs / name}: {len(matches)} runs")
             log = matches[0] / "run.log"
             points[(vdd, temp)] = need(figures(log), "t_access_ns", log)
     return points
