@@ -48,6 +48,8 @@ decks:
 	$(PYTHON) benches/gen_setup_hold.py
 	$(PYTHON) benches/gen_write_slack.py
 	$(PYTHON) benches/gen_energy.py
+	$(PYTHON) benches/gen_pixcfg.py
+	$(PYTHON) benches/gen_pixcfg_standby.py
 
 # the whole-macro decks are generated; a committed deck that differs from its generator fails
 check-decks: decks

@@ -27,6 +27,7 @@ EXTRA_BENCHES = {
     "blk_wdrv": ("benches/blk_wdrv.sp", 5),
     "blk_rowdec": ("benches/blk_rowdec.sp", 5),
     "write_slack": ("benches/write_slack.sp", 5),
+    "blk_pixcfg_clk": ("benches/blk_pixcfg_clk.sp", 5),
 }
 
 BLOCK = {
@@ -40,12 +41,16 @@ BLOCK = {
     "write_slack": "write path",
     "setup_hold": "fb_ctrl",
     "active": "fb_sa in writes",
+    "pixcfg_pair": "fb_pixcfg pair",
+    "pixcfg_one": "fb_pixcfg",
+    "blk_pixcfg_clk": "fb_pixcfg_clk",
 }
 
-SHORT = ["snm", "wm", "offset", "blk_precharge", "blk_wdrv", "blk_rowdec", "split", "write_slack"]
+SHORT = ["snm", "wm", "offset", "blk_precharge", "blk_wdrv", "blk_rowdec", "split", "write_slack",
+         "pixcfg_pair", "pixcfg_one", "blk_pixcfg_clk"]
 
 # benches whose estimated capacitors follow the deck parameter wire
-WIRED = ["blk_precharge", "blk_wdrv", "blk_rowdec", "write_slack"]
+WIRED = ["blk_precharge", "blk_wdrv", "blk_rowdec", "write_slack", "blk_pixcfg_clk"]
 
 # (label, corner handed to signoff, overrides, words for the table, benches)
 # The temperature is given even where the corner has it already: the setup and hold rows list
@@ -134,6 +139,23 @@ def check_active(f, _):
             f["sa_write_max_pct"] <= 10)
 
 
+def check_pixcfg_pair(f, _):
+    shown = f"write {fmt(f['write_margin_mv'])} mV, hold {fmt(f['hold_margin_mv'])} mV"
+    good = f["write_margin_mv"] > 0 and f["hold_margin_mv"] > 0
+    return "write and hold margins above 0 without mismatch (pair goals)", shown, good
+
+
+def check_pixcfg_one(f, _):
+    shown = f"{fmt(f['bits_read_back'])} bits, SOUT margin {fmt(f['readback_margin_mv'])} mV"
+    return "8 bits read back (pixcfg_one_readback row)", shown, f["bits_read_back"] == 8
+
+
+def check_pixcfg_clk(f, _):
+    shown = (f"far {fmt(f['nonoverlap_far_ns'])} ns, near {fmt(f['nonoverlap_near_ns'])} ns, "
+             f"far high {fmt(f['phase_high_far_ns'])} ns")
+    return "far-end non-overlap above 0 (pixcfg_nonoverlap row)", shown, f["nonoverlap_far_ns"] > 0
+
+
 CHECKS = {
     "snm": check_snm,
     "wm": check_wm,
@@ -145,6 +167,9 @@ CHECKS = {
     "write_slack": check_write,
     "setup_hold": check_setup_hold,
     "active": check_active,
+    "pixcfg_pair": check_pixcfg_pair,
+    "pixcfg_one": check_pixcfg_one,
+    "blk_pixcfg_clk": check_pixcfg_clk,
 }
 
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -264,7 +289,7 @@ without mismatch, at each of them: slow and cold at 1.32 V, fast and hot at 1.08
 at 1.32 V, and sf and fs at 1.32 V at their own temperatures. The read path bench (split) holds
 the extracted array and keeps its own wire loads.
 
-Three parts get crossings of their own:
+Four parts get crossings of their own:
 
 - fb_ctrl runs the setup and hold bench at ss 1.32 V -40 C and at ff 1.08 V 105 C. The rows run it
   at ss 1.08 V and ff 1.32 V, each at both temperatures, while the long-channel input buffers and
@@ -279,6 +304,10 @@ Three parts get crossings of their own:
   devices, or the hardest write, with heavy wires). A figure that rests on a wire delay against a
   gate delay (the restore, the write driver's pull-down against the wordline pulse, the replica
   pulse against the cell's flip) is then seen at both ends of that ratio.
+- The configuration register runs its pair bench (write and hold margins without mismatch), its
+  one-pixel readback and the clock generator alone on its two column wires (blk_pixcfg_clk) at
+  the same crossings. The generator's far-end non-overlap rests on its own delay stages against
+  the wire's delay, so its wire loads are crossed as well.
 
 Each bench at each crossing is one `signoff sim` on a configuration that includes
 signoff/flare_bank.toml and adds the block benches, with `--samples 0`, the corner and the `--at`

@@ -84,3 +84,21 @@ def test_page_says_when_the_tree_was_not_clean():
     assert "clean working tree" in crossings.provenance({"commit": "abc1234", "changes": []})
     text = crossings.provenance({"commit": "abc1234", "changes": ["spice/fb_sa.spice"]})
     assert "uncommitted changes" in text and "spice/fb_sa.spice" in text and "no record" in text
+
+
+@pytest.mark.parametrize("far, good", [(0.8, True), (-0.1, False)])
+def test_clock_generator_check_judges_the_far_end(far, good):
+    figures = {"nonoverlap_far_ns": far, "nonoverlap_near_ns": 2.5, "phase_high_far_ns": 18.0}
+    assert crossings.check_pixcfg_clk(figures, None)[2] is good
+    swapped = {"nonoverlap_far_ns": 2.5, "nonoverlap_near_ns": far, "phase_high_far_ns": 18.0}
+    assert crossings.check_pixcfg_clk(swapped, None)[2] is True
+
+
+@pytest.mark.parametrize("write, hold, good", [(300.0, 250.0, True), (-5.0, 250.0, False), (300.0, -5.0, False)])
+def test_register_pair_check_needs_both_margins(write, hold, good):
+    assert crossings.check_pixcfg_pair({"write_margin_mv": write, "hold_margin_mv": hold}, None)[2] is good
+
+
+@pytest.mark.parametrize("bits, good", [(8, True), (7, False)])
+def test_register_readback_check(bits, good):
+    assert crossings.check_pixcfg_one({"bits_read_back": bits, "readback_margin_mv": 500.0}, None)[2] is good
