@@ -21,12 +21,15 @@ SOURCES = {
     "snm": "schematic", "wm": "schematic", "offset": "schematic", "write_slack": "schematic",
     "setup_hold": "schematic", "model": "model", "fb_array": "layout",
     "ctrl_bench": "RTL", "ctrl_reset": "RTL", "ctrl_flow": "routed block",
+    "pixcfg_chain": "schematic", "pixcfg_one": "schematic", "pixcfg_pair": "schematic",
+    "pixcfg_standby": "schematic",
 }
 GROUPS = [("Function and timing", ("pattern", "unique", "access", "setup_hold", "write_slack")),
           ("Margins and matching", ("snm", "wm", "offset", "split")),
           ("Supply current", ("standby", "active")),
           ("Model", ("model",)),
           ("Pointer controller", ("ctrl_bench", "ctrl_reset", "ctrl_flow")),
+          ("Configuration register", ("pixcfg_chain", "pixcfg_one", "pixcfg_pair", "pixcfg_standby")),
           ("Area", ("fb_array",))]
 
 

@@ -258,3 +258,37 @@ The energy deck's first run stopped with "unknown subckt" for fb_ctrl_inv. The d
 a copy of fb_ctrl with its pin receivers on their own supply, and signoff supplies
 spice/fb_ctrl.spice only to decks that use fb_ctrl itself. benches/gen_energy.py now copies the
 whole file with fb_ctrl renamed, so its helper cells come along.
+
+## Configuration chain stopped or lost bits at large time steps
+The first chain deck ran with TMAX 0.5 ns. At most corners the transient stopped with "timestep
+too small" a few nanoseconds after an SCLK edge, always named at the SCLK input (the kit
+buffer's inner node, SCLK or the generator's SCLKB), and where it ran through, storage pairs
+flipped within a single time step: at tt a slave's nodes went from 0 and 1.2 V to 0.88 and
+0.07 V in one 0.42 ns step while its access devices were off, and at ff 6 to 18 of the 32 bits
+came back wrong. The same one-pixel deck at 0.1 ns read back every bit. Tried and dropped: the
+trapezoidal rule (which left point-to-point ringing on the SCLK nodes), gear, KLU, rshunt at 1e9
+to 1e12 ohm, xmu 0.4, trtol 1, estimated wire capacitance on every storage and buffer node, TMAX
+0.2 and 0.25 ns, and forced breakpoints every 0.1 ns around each edge (every corner right, but
+700 s a run). The chain and one-pixel decks now run gear at TMAX 0.1 ns; all five corners read
+back every bit, at about 7 CPU-minutes a chain run, more than the few minutes aimed at.
+
+## Runs stopped at the SCLK input
+With the generator's two input gates, and later 5 fF of wire, as the kit buffer's only load, runs
+stopped at random corners with "timestep too small" named at the SCLK nodes (the buffer's inner
+node, SCLK or the generator's SCLKB), even at TMAX 0.1 ns: one of the 73 crossing runs on commit
+707386f and, in a sweep of the one-pixel deck over the five corners and five crossings, one of
+ten runs with 5 fF and two of ten with 100 ohm alone. The generator alone on its wires never
+stopped, and adding capacitance inside the generator made the first time point fail, so the
+cause was not found. With an estimated 100 ohm and 20 fF of wire from the column end's buffer to
+the generator, all ten conditions ran through; the decks now carry that wire.
+
+## Register pairs left at their metastable point
+Without a preset, the operating point left the pairs that no bench writes (the pair bench's
+load stage, every pair of the standby bench) balanced at mid-rail; the transient then stopped
+with "timestep too small" when a written pair flipped or at the first PHI1 edge. Every pair of
+every register bench is now preset with .ic, and the chain and one-pixel benches count the
+presets that held.
+
+## Standby currents rang under the trapezoidal rule
+Over the long steps of the 1 ms stops, the trapezoidal rule left the supply currents ringing
+between time points, which moved the standby averages at tt by 1.5%. The standby deck runs gear.
