@@ -31,7 +31,7 @@ signoff/flare_bank.toml and adds the block benches, with `--samples 0`, the corn
 overrides named in the table, each run on one thread. `make crossings` repeats the whole set and
 rewrites this page, and `benches/crossings.py --dry-run` prints the commands without running them.
 
-The figures below were made by commit 707386f, on a clean working tree.
+The figures below were made by commit 9bc4c35, on a clean working tree.
 
 A figure is judged against its row in the configuration where one applies, or else against its
 block's rule in the plan. Rows stated at 1.08 V are held to the same bound at 1.32 V. The write
@@ -51,8 +51,8 @@ crossing. A run that exits with an error or leaves no figures is marked as faile
 | read path | split | ss_1v32_m40C (slow and cold at high supply) | 1180 mV, 2 reads resolved | split at least 180 mV (error budget), both reads resolved | within |
 | write path | write_slack | ss_1v32_m40C (slow and cold at high supply) | 446 ps (pulse 566.3 ps, flip 120.3 ps) | slack above 0 (write_slack row) | within |
 | fb_pixcfg pair | pixcfg_pair | ss_1v32_m40C (slow and cold at high supply) | write 477.1 mV, hold 568.8 mV | write and hold margins above 0 without mismatch (pair goals) | within |
-| fb_pixcfg | pixcfg_one | ss_1v32_m40C (slow and cold at high supply) | no figures: the run failed (see its log) |  | **failed** |
-| fb_pixcfg_clk | blk_pixcfg_clk | ss_1v32_m40C (slow and cold at high supply) | far 1.72 ns, near 2.308 ns, far high 20.65 ns | far-end non-overlap above 0 (pixcfg_nonoverlap row) | within |
+| fb_pixcfg | pixcfg_one | ss_1v32_m40C (slow and cold at high supply) | 8 bits, SOUT margin 660 mV | 8 bits read back (pixcfg_one_readback row) | within |
+| fb_pixcfg_clk | blk_pixcfg_clk | ss_1v32_m40C (slow and cold at high supply) | far 1.719 ns, near 2.308 ns, far high 20.65 ns | far-end non-overlap above 0 (pixcfg_nonoverlap row) | within |
 | fb_ctrl | setup_hold | ss_1v32_m40C (slow and cold at high supply) | setup 0.5182 ns, hold -0.1637 ns | setup at most 1.0 ns, hold at most 0 ns (setup_at_pins, hold_at_pins rows) | within |
 | fb_bitcell | snm | ff_1v08_105C (fast and hot at low supply) | 160.3 mV | read SNM at least 40 mV (mean row) | within |
 | fb_bitcell | wm | ff_1v08_105C (fast and hot at low supply) | 440.9 mV | write margin at least 150 mV (mean row) | within |
@@ -64,7 +64,7 @@ crossing. A run that exits with an error or leaves no figures is marked as faile
 | write path | write_slack | ff_1v08_105C (fast and hot at low supply) | 460.8 ps (pulse 585.2 ps, flip 124.4 ps) | slack above 0 (write_slack row) | within |
 | fb_pixcfg pair | pixcfg_pair | ff_1v08_105C (fast and hot at low supply) | write 483.2 mV, hold 373.4 mV | write and hold margins above 0 without mismatch (pair goals) | within |
 | fb_pixcfg | pixcfg_one | ff_1v08_105C (fast and hot at low supply) | 8 bits, SOUT margin 540 mV | 8 bits read back (pixcfg_one_readback row) | within |
-| fb_pixcfg_clk | blk_pixcfg_clk | ff_1v08_105C (fast and hot at low supply) | far 3.045 ns, near 4.028 ns, far high 18.41 ns | far-end non-overlap above 0 (pixcfg_nonoverlap row) | within |
+| fb_pixcfg_clk | blk_pixcfg_clk | ff_1v08_105C (fast and hot at low supply) | far 3.045 ns, near 4.028 ns, far high 18.4 ns | far-end non-overlap above 0 (pixcfg_nonoverlap row) | within |
 | fb_ctrl | setup_hold | ff_1v08_105C (fast and hot at low supply) | setup 0.5819 ns, hold -0.2427 ns | setup at most 1.0 ns, hold at most 0 ns (setup_at_pins, hold_at_pins rows) | within |
 | fb_bitcell | snm | ff_1v32_m40C (fast and cold at high supply) | 232.3 mV | read SNM at least 40 mV (mean row) | within |
 | fb_bitcell | wm | ff_1v32_m40C (fast and cold at high supply) | 519.3 mV | write margin at least 150 mV (mean row) | within |
@@ -87,7 +87,7 @@ crossing. A run that exits with an error or leaves no figures is marked as faile
 | write path | write_slack | sf_1v32_m40C (slow NMOS, fast PMOS, cold, high supply) | 370.9 ps (pulse 473.3 ps, flip 102.4 ps) | slack above 0 (write_slack row) | within |
 | fb_pixcfg pair | pixcfg_pair | sf_1v32_m40C (slow NMOS, fast PMOS, cold, high supply) | write 479.1 mV, hold 545.1 mV | write and hold margins above 0 without mismatch (pair goals) | within |
 | fb_pixcfg | pixcfg_one | sf_1v32_m40C (slow NMOS, fast PMOS, cold, high supply) | 8 bits, SOUT margin 660 mV | 8 bits read back (pixcfg_one_readback row) | within |
-| fb_pixcfg_clk | blk_pixcfg_clk | sf_1v32_m40C (slow NMOS, fast PMOS, cold, high supply) | far 1.371 ns, near 2.006 ns, far high 21.15 ns | far-end non-overlap above 0 (pixcfg_nonoverlap row) | within |
+| fb_pixcfg_clk | blk_pixcfg_clk | sf_1v32_m40C (slow NMOS, fast PMOS, cold, high supply) | far 1.376 ns, near 2.006 ns, far high 21.13 ns | far-end non-overlap above 0 (pixcfg_nonoverlap row) | within |
 | fb_bitcell | snm | fs_1v32_105C (fast NMOS, slow PMOS, hot, high supply) | 171.8 mV | read SNM at least 40 mV (mean row) | within |
 | fb_bitcell | wm | fs_1v32_105C (fast NMOS, slow PMOS, hot, high supply) | 600.6 mV | write margin at least 150 mV (mean row) | within |
 | fb_sa | offset | fs_1v32_105C (fast NMOS, slow PMOS, hot, high supply) | 0.05859 mV | offset within 5 mV without mismatch (mean row) | within |
@@ -98,22 +98,22 @@ crossing. A run that exits with an error or leaves no figures is marked as faile
 | write path | write_slack | fs_1v32_105C (fast NMOS, slow PMOS, hot, high supply) | 401.6 ps (pulse 507.3 ps, flip 105.8 ps) | slack above 0 (write_slack row) | within |
 | fb_pixcfg pair | pixcfg_pair | fs_1v32_105C (fast NMOS, slow PMOS, hot, high supply) | write 615 mV, hold 443.6 mV | write and hold margins above 0 without mismatch (pair goals) | within |
 | fb_pixcfg | pixcfg_one | fs_1v32_105C (fast NMOS, slow PMOS, hot, high supply) | 8 bits, SOUT margin 660 mV | 8 bits read back (pixcfg_one_readback row) | within |
-| fb_pixcfg_clk | blk_pixcfg_clk | fs_1v32_105C (fast NMOS, slow PMOS, hot, high supply) | far 2.309 ns, near 3.448 ns, far high 18.94 ns | far-end non-overlap above 0 (pixcfg_nonoverlap row) | within |
+| fb_pixcfg_clk | blk_pixcfg_clk | fs_1v32_105C (fast NMOS, slow PMOS, hot, high supply) | far 2.305 ns, near 3.449 ns, far high 18.95 ns | far-end non-overlap above 0 (pixcfg_nonoverlap row) | within |
 | fb_sa in writes | active | sf_1v32_105C (slow NMOS, fast PMOS, hot, high supply) | 0.04159% of VDD (0.5489 mV) | sense-amplifier output in writes at most 10% of VDD (row on sa_write_max_pct) | within |
 | fb_precharge | blk_precharge | ss_1v08_m40C_wire0.5 (slow devices, wire loads halved) | 350.8 ps | restore within 2.5 ns | within |
 | fb_wdrv | blk_wdrv | ss_1v08_m40C_wire0.5 (slow devices, wire loads halved) | 108.4 ps against 226.6 ps | 10% of VDD within a quarter of the WL pulse | within |
 | fb_rowdec | blk_rowdec | ss_1v08_m40C_wire0.5 (slow devices, wire loads halved) | 1 WL high, unselected peak 0.6914 mV, WL rise 333.8 ps, RWL skew 31.2/44.9 ps | one WL high, the others under 100 mV | within |
 | write path | write_slack | ss_1v08_m40C_wire0.5 (slow devices, wire loads halved) | 720.1 ps (pulse 906.6 ps, flip 186.5 ps) | slack above 0 (write_slack row) | within |
-| fb_pixcfg_clk | blk_pixcfg_clk | ss_1v08_m40C_wire0.5 (slow devices, wire loads halved) | far 3.322 ns, near 3.502 ns, far high 20.1 ns | far-end non-overlap above 0 (pixcfg_nonoverlap row) | within |
+| fb_pixcfg_clk | blk_pixcfg_clk | ss_1v08_m40C_wire0.5 (slow devices, wire loads halved) | far 3.328 ns, near 3.51 ns, far high 20.12 ns | far-end non-overlap above 0 (pixcfg_nonoverlap row) | within |
 | fb_precharge | blk_precharge | ff_1v32_105C_wire2 (fast devices, wire loads doubled) | 348.3 ps | restore within 2.5 ns | within |
 | fb_wdrv | blk_wdrv | ff_1v32_105C_wire2 (fast devices, wire loads doubled) | 93.04 ps against 113.7 ps | 10% of VDD within a quarter of the WL pulse | within |
 | fb_rowdec | blk_rowdec | ff_1v32_105C_wire2 (fast devices, wire loads doubled) | 1 WL high, unselected peak 0.8637 mV, WL rise 169.8 ps, RWL skew 17.5/23.89 ps | one WL high, the others under 100 mV | within |
 | write path | write_slack | ff_1v32_105C_wire2 (fast devices, wire loads doubled) | 351.3 ps (pulse 455 ps, flip 103.7 ps) | slack above 0 (write_slack row) | within |
-| fb_pixcfg_clk | blk_pixcfg_clk | ff_1v32_105C_wire2 (fast devices, wire loads doubled) | far 0.7411 ns, near 3.14 ns, far high 17.14 ns | far-end non-overlap above 0 (pixcfg_nonoverlap row) | within |
+| fb_pixcfg_clk | blk_pixcfg_clk | ff_1v32_105C_wire2 (fast devices, wire loads doubled) | far 0.7401 ns, near 3.139 ns, far high 17.14 ns | far-end non-overlap above 0 (pixcfg_nonoverlap row) | within |
 | fb_precharge | blk_precharge | sf_1v08_m40C_wire2 (hardest write, wire loads doubled) | 459.2 ps | restore within 2.5 ns | within |
 | fb_wdrv | blk_wdrv | sf_1v08_m40C_wire2 (hardest write, wire loads doubled) | 137.1 ps against 206.3 ps | 10% of VDD within a quarter of the WL pulse | within |
 | fb_rowdec | blk_rowdec | sf_1v08_m40C_wire2 (hardest write, wire loads doubled) | 1 WL high, unselected peak 0.6418 mV, WL rise 293.1 ps, RWL skew 22/39.5 ps | one WL high, the others under 100 mV | within |
 | write path | write_slack | sf_1v08_m40C_wire2 (hardest write, wire loads doubled) | 632.6 ps (pulse 825.4 ps, flip 192.8 ps) | slack above 0 (write_slack row) | within |
 | fb_pixcfg_clk | blk_pixcfg_clk | sf_1v08_m40C_wire2 (hardest write, wire loads doubled) | far 1.808 ns, near 2.721 ns, far high 17.9 ns | far-end non-overlap above 0 (pixcfg_nonoverlap row) | within |
 
-1 of 73 runs missed their rule or failed, marked in bold above.
+All 73 runs stay within their rules.
