@@ -40,13 +40,13 @@ every corner, the energy by block and the main curves.
 fb_array is drawn (see Layout) and passes the kit's DRC and LVS; every bench that holds the
 array simulates its extracted netlist (capacitance only) with the periphery as schematics. The
 "From" column says which. The table is signoff's own `spec/table.md` from `.ci/run` on a clean
-clone of commit d81d6c7, with that column added. That run ended SIGNOFF PASS for both
-configurations: every row below is met, the goals and the three planted faults of the macro's
+clone of commit ca2edf3, with that column added. That run ended SIGNOFF PASS for both
+configurations: every row below is met, the goals and the four planted faults of the macro's
 configuration pass, and the array's own configuration (DRC, LVS, array standby, the layout
-fault) passes. `signoff/pending` now holds only the per-pixel configuration register of the
-later phase (What is not built yet, at the end of this page). The split and access rows leave
-out the wordline's poly resistance, which extraction does not see; the error budget counts it
-(Wordline lag, below).
+fault) passes. Every part of the specification is built and `signoff/pending` is empty.
+The rows that this run shares with the run of commit d81d6c7 gave the same worst figures. The
+split and access rows leave out the wordline's poly resistance, which extraction does not see;
+the error budget counts it (Wordline lag, below).
 
 | Row | Limit | Worst | Unit | Where | Status | From |
 |---|---|---|---|---|---|---|
@@ -74,6 +74,13 @@ out the wordline's poly resistance, which extraction does not see; the error bud
 | setup at the pins, worst of CE, WE, A0 and D0 over both edges, at a 10% push-out of the captured output | at most 1 | 0.83964 | ns | ss_1v08_m40C temp=105 | met | schematic |
 | hold at the pins, worst of CE, WE, A0, D0 and a write whose WE, A0 and D0 arrive just after a read's edge; positive means the input must stay after CLK | at most 0 | -0.15844 | ns | ff_1v32_105C temp=-40 | met | schematic |
 | setup and hold bench: column 0's storage nodes at their preset level just before the first active edge, the fewest of its runs | at least 32 | 32 | nodes | ss_1v08_m40C temp=-40 | met | schematic |
+| configuration register, four pixels at the far end of a 64-pixel column: PRBS7 bits shifted in at 20 MHz, held with the clocks stopped, and read back on SOUT at fixed clock counts | at least 32 | 32 | bits | tt_1v20_27C | met | schematic |
+| configuration register: outputs within 10% of VDD of the loaded bit from CFGEN's rise to its fall, clocks stopped | at least 32 | 32 | outputs | tt_1v20_27C | met | schematic |
+| configuration register: outputs that leave the level CFGEN low forces (MASK high, the rest low) by more than 10% of VDD while bits shift through with CFGEN low | at most 0 | 0 | outputs | tt_1v20_27C | met | schematic |
+| configuration register clocks at the far end of the column: the rising phase passes 0.2 V after the falling phase is below 0.2 V, smallest gap over every edge | at least 0 | 2.0768 | ns | ff_1v32_105C | met | schematic |
+| configuration register chain bench: storage nodes at their preset level just before the first shift | at least 128 | 128 | nodes | tt_1v20_27C | met | schematic |
+| configuration register, one pixel at the far end of a 64-pixel column: 8 PRBS7 bits shifted in and read back on SOUT, 16 shifts at 20 MHz | at least 8 | 8 | bits | tt_1v20_27C | met | schematic |
+| one-pixel readback bench: storage nodes at their preset level just before the first shift | at least 32 | 32 | nodes | tt_1v20_27C | met | schematic |
 | 16 writes of data unique to each address ({~A, A, ~A, A}) then 16 reads: bits read back correctly | at least 256 | 256 | bits | tt_1v20_27C | met | extracted array, schematic periphery |
 | RBL below VDD at the start of any wordline pulse in the pattern run | at most 50 | -12.778 | mV | fs_1v08_105C | met | extracted array, schematic periphery |
 | Q bits that move during a write or an idle cycle | at most 0 | 0 | bits | tt_1v20_27C | met | extracted array, schematic periphery |
@@ -100,6 +107,11 @@ out the wordline's poly resistance, which extraction does not see; the error bud
 | model against transistors: wordline rise to SAE, absolute error | at most 10 | 3.765 | % | ff_1v32_105C | met | model, from block runs on schematic cells and the extracted array |
 | model against transistors: bitline split at the detector's trip, absolute error | at most 10 | 2.3536 | % | ss_1v08_m40C | met | model, from block runs on schematic cells and the extracted array |
 | model-predicted bit-failure probability at 1.08 V (read SNM, write margin, split against offset), as log10: at most 3.9 ppm | at most -5.408 | -14.797 | log10 | sf_1v08_m40C | met | model, from block runs on schematic cells and the extracted array |
+| configuration register pair: highest series voltage on the low write input that still flips the pair, smaller direction, mean of 30 mismatch samples | at least 0 | 324.2 | mV | sf_1v08_m40C, mean of 30 samples | met | schematic |
+| configuration register pair: write margin, sigma of 30 mismatch samples | at most 216 | 22.398 | mV | sf_1v08_m40C, sigma of 30 samples | met | schematic |
+| configuration register pair: static noise margin with its access devices off and the driver holding the opposite data, smaller state, mean of 30 mismatch samples | at least 0 | 433.38 | mV | fs_1v08_105C vdd=1.32, mean of 30 samples | met | schematic |
+| configuration register pair: hold margin, sigma of 30 mismatch samples | at most 132 | 16.771 | mV | fs_1v08_105C vdd=1.32, sigma of 30 samples | met | schematic |
+| configuration register: one pixel's supply current with the shift clocks stopped, the worse of PHI1 and PHI2 held high | at most 0.15 | 0.082545 | uA | ff_1v32_105C | met | schematic |
 
 | figure | value | run |
 |---|---|---|
@@ -112,6 +124,8 @@ out the wordline's poly resistance, which extraction does not see; the error bud
 | planted write-driver fault (tests/faults/wdrv_min_width.patch) | write slack -2697.7 ps at sf, caught by write_slack_nominal | same run |
 | planted bitcell fault (tests/faults/bitcell_pullup_as_pulldown.patch) | bit failure -1.21 log10 at sf 1.08 V -40 C, caught by model_bit_failure | same run |
 | planted logic fault (tests/faults/ctrl_full_late.patch) | 5 of 8 cocotb tests fail, caught by controller_bench | same run |
+| configuration register pair: write margin at sf 1.08 V -40 C and hold margin at fs 1.32 V 105 C, mean - 5 sigma of 30 samples (goals, at least 0 mV) | 212.2 mV and 349.5 mV | run of commit ca2edf3, goals met |
+| planted register fault (tests/faults/pixcfg_master_phase.patch) | 1 of 8 bits read back at every corner, caught by pixcfg_one_readback | run of commit ca2edf3 |
 | pattern bench, CLK pin to the A0 and D0 pins (controller launch through d_cosim's bridges and kit buffers) | 211 ps (ff) to 289 ps (ss) | same run, `spec/pattern/<corner>/run.log` |
 | pointer controller: setup and hold slack, slow / fast corner, 5% derate | setup 6.635 / 7.411 ns, hold 0.367 / 0.154 ns; 307 cells (52 flops) | same run, `spec/ctrl_flow/tt_1v20_27C/command.log` |
 | sense-amplifier output in writes, sf, 1.32 V, 105 C | 0.042% of VDD (0.55 mV) | `make crossings` on commit b2d4c15, clean tree (doc/corner_crossings.md); spice/ is unchanged since |
@@ -191,9 +205,9 @@ separate one-shot on the clock edge is used.
 
 | path | content |
 |---|---|
-| spice/ | one block a file: fb_bitcell, fb_array, fb_replica, fb_rowdec, fb_precharge, fb_wdrv, fb_sa, fb_ctrl, and the top level flare_bank |
+| spice/ | one block a file: fb_bitcell, fb_array, fb_replica, fb_rowdec, fb_precharge, fb_wdrv, fb_sa, fb_ctrl, and the top level flare_bank; the per-pixel configuration register fb_pixcfg and its clock generator fb_pixcfg_clk |
 | layout/ | `fb_array.py`, the klayout.db script that draws the cell and tiles the array (GDS into build/gds/), and `plot.py` for the two PNGs in doc/ |
-| benches/ | ngspice testbenches; the decks that hold the array are written by `benches/gen_decks.py` (the energy deck by `gen_energy.py`), their starting operating points (`*_op.txt`) by `benches/gen_op.py`; `crossings.py` runs the corner crossings; `cosim/` holds the pattern bench's logic and `ctrl/` the controller's cocotb bench and reset test |
+| benches/ | ngspice testbenches; the decks that hold the array are written by `benches/gen_decks.py` (the energy deck by `gen_energy.py`, the register's decks by `gen_pixcfg.py` and `gen_pixcfg_standby.py`), their starting operating points (`*_op.txt`) by `benches/gen_op.py`; `crossings.py` runs the corner crossings; `cosim/` holds the pattern bench's logic and `ctrl/` the controller's cocotb bench and reset test |
 | tools/ | `margin.py`, the butterfly-curve margin extractor used by the SNM bench; `hit_table.py` for the main job's table; `datasheet_tables.py` and `datasheet_plots.py` for doc/datasheet.md |
 | rtl/ | `fb_fifo_ctrl.sv`, the pointer controller |
 | flow/ | the controller through the stock OpenROAD flow: `run_flow.py`, `config.mk`, `constraint.sdc`, `corner_timing.tcl` |
@@ -352,53 +366,167 @@ In the pattern bench the same controller drives the transistor macro through ngs
 the sixteen checkerboard hits and a serialiser that reads once it sees full) with Verilator
 through `ngspice vlnggen` into build/cosim/.
 
+## Per-pixel configuration register
+
+Each pixel of the matrix holds eight configuration bits in `fb_pixcfg`: a 4-bit threshold trim
+(TRIM3..TRIM0), the mask flag (MASK) and the enables of the pixel's calibration circuit (CAL),
+amplifier output monitor (AMON) and comparator output monitor (CMON). The registers of a column
+form one shift register, loaded serially from the column end while the chip is initialised and
+then held with the shift clocks stopped. `fb_pixcfg_clk` at the column end makes the two phases
+from one shift clock.
+
+Each bit is a master-slave stage of two storage pairs, the same cross-coupled pair written
+through two NMOS access devices as the array's cell. The master is written while PHI1 is high,
+the slave while PHI2 is high. A pair is never loaded by the pair it writes: it drives the next
+pair's access devices and its configuration output through two inverters of its own, because two
+bare pairs joined through access devices fight to a draw. The pair is never read, so its
+pull-down can stay at minimum width, and its pull-up is long (0.15/0.3 um) so that the driver
+wins a write at sf, -40 C. Every NMOS is at minimum length, which leaks least in this kit, and
+the PMOS are long, which cuts their leakage to about a third. The storage is static, so the
+clocks may stop with either phase high. The register has no reset.
+
+CFGEN gates the outputs. While it is low, MASK is held high and every other output low, whatever
+the register holds, so the bits passing through during a load never unmask a pixel or switch a
+monitor. CFGEN comes low from the chip's power-on reset and rises after the last shift.
+
+| port | direction | meaning |
+|---|---|---|
+| SIN | in | serial data from the previous pixel (or the column end), taken while PHI1 is high |
+| SOUT | out | serial data to the next pixel's SIN, changing while PHI2 is high |
+| PHI1, PHI2 | in | the two non-overlapping shift phases from fb_pixcfg_clk |
+| CFGEN | in | 1 lets the register drive the outputs, 0 masks the pixel |
+| TRIM3..TRIM0, MASK, CAL, AMON, CMON | out | configuration, stages 7 to 0; TRIM3 is shifted in first |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+| port of fb_pixcfg_clk | direction | meaning |
+|---|---|---|
+| SCLK | in | shift clock, up to 20 MHz |
+| PHI1 | out | high while SCLK is high, after PHI2 has been low for about 3 ns |
+| PHI2 | out | high while SCLK is low, after PHI1 has been low for about 3 ns |
+
+A column's load shifts its bits in with CFGEN low, last pixel's TRIM3 first; after 8 x 64
+shifts the clock stops and CFGEN rises:
+
+```
+SCLK    __|--|__|--|__ ... __|--|_________________________
+PHI1    ___|-|___|-|__ ... ___|-|_________________________   each rises ~3 ns after PHI2 falls
+PHI2    --|__|-|__|-|_ ... --|__|--------------------------   (and PHI2 after PHI1), at the far end
+SIN     X b0 X b1 X b2  ...  X b511 X_______________________   changes while PHI2 is high
+CFGEN   ____________________________________|--------------   outputs masked until here
+outputs MASK=1, rest 0 ........................X loaded bits
+```
+
+The generator is a cross-coupled pair of NOR gates with a hold stage in each feedback path. A
+phase rises only after the other phase has been low at the generator's output for about 3 ns
+(tt). The hold stages take their slow edges through 1.6 um long devices, because long channels
+slow down when hot, as the Metal2 line does. The column line (4 mm of 0.3 um Metal2 at the kit's
+maximum sheet resistance, 1.36 kohm and 1.03 pF with the access gates of 64 pixels) takes up to
+about 2.4 ns of that non-overlap at its far end.
+
+| bench | circuit | figures |
+|---|---|---|
+| pixcfg_chain | four pixels on the last four taps of both 64-section column wires, driven by fb_pixcfg_clk from a kit buffer; the other 60 pixels' access gates as capacitors. 32 PRBS7 bits (x^7 + x^6 + 1 from seed 0x33) shifted in at 20 MHz with CFGEN low, CFGEN raised with the clocks stopped for 200 ns, lowered again, then 31 more shifts with the complement on SIN; every pair preset to the inverse of what it will hold | bits_read_back (SOUT read 1 ns before each SCLK rise, at fixed clock counts), outputs_correct, outputs_moved and load_excursion_mv, nonoverlap_far_ns and nonoverlap_near_ns (every edge), phase_high_far_ns, preset_held |
+| pixcfg_one | one pixel on tap 64 of the same wires: 8 bits in and out, 16 shift cycles, CFGEN low | bits_read_back, readback_margin_mv, preset_held |
+| pixcfg_pair | a stage's master pair, written by the previous stage's slave buffers through series sources and loading its own slave and the next stage; write by a 5 us ramp of the series source in each direction, hold as the butterfly of the pair with its access devices off and the driver holding the opposite data (benches/pixcfg_hold.py with tools/margin.py) | write_margin_mv (smaller direction), hold_margin_mv (smaller state) |
+| pixcfg_standby | one pixel and a copy of it with its pairs, drivers and output gates on their own supplies (derived from spice/fb_pixcfg.spice by the generator), 8 shifts, then 1 ms with PHI2 held high and 1 ms with PHI1 held high | i_pixel_ua (the worse stop) and its parts for each stop |
+| blk_pixcfg_clk | the generator alone on its two loaded wires, 8 cycles (`make crossings` only) | nonoverlap_far_ns, nonoverlap_near_ns, phase_high_far_ns, i_clk_ua |
+
+The chain and one-pixel decks run gear at a stated TMAX of 0.1 ns, because larger steps let pairs
+flip within a single step (doc/failures.md). The chain therefore costs about 7 CPU-minutes a
+corner alone and 9 in CI (CPU time, below), more than the few minutes aimed at.
+
+The register's figures from the clean-clone CI run of commit ca2edf3 (schematics, with the
+column's clock wires and loads estimated as above):
+
+| figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| chain: bits read back on SOUT, of 32 | 32 | 32 | 32 | 32 | 32 |
+| chain: outputs right with CFGEN high and the clocks stopped, of 32 | 32 | 32 | 32 | 32 | 32 |
+| chain: outputs moved while shifting with CFGEN low (largest excursion) | 0 (16.0 mV) | 0 (11.8 mV) | 0 (13.8 mV) | 0 (12.1 mV) | 0 (16.5 mV) |
+| far-end non-overlap, smallest over 126 edges (ns) | 2.22 | 3.20 | 2.08 | 2.39 | 3.70 |
+| near-end non-overlap (ns) | 2.99 | 3.57 | 3.24 | 2.83 | 4.60 |
+| far-end phase above 0.9 VDD, shortest (ns) | 19.7 | 18.8 | 19.4 | 20.0 | 17.5 |
+| one pixel: bits read back, of 8 | 8 | 8 | 8 | 8 | 8 |
+
+| figure | value | where |
+|---|---|---|
+| pair write margin, mean / sigma / mean - 5 sigma of 30 samples | 324.2 / 22.4 / 212.2 mV | sf 1.08 V -40 C |
+| pair hold margin, mean / sigma / mean - 5 sigma of 30 samples | 433.4 / 16.8 / 349.5 mV | fs 1.32 V 105 C |
+| standby a pixel, clocks stopped (target 0.15 uA) | 0.0825 uA: pairs 0.0292, drivers 0.0337, output gates 0.0197 | ff 1.32 V 105 C, PHI2 held high; PHI1 held high gives the same to 0.01% |
+| planted fault (stage 3's master on PHI2) | 1 of 8 bits read back at every corner | pixcfg_one_readback |
+| far-end non-overlap at the crossings, smallest | 0.74 ns | ff 1.32 V 105 C with the wire capacitance doubled (`make crossings` on commit 9bc4c35, doc/corner_crossings.md) |
+
+The 30 pair samples reach only about 2 sigma; the goals judge mean - 5 sigma, because a 64 x 64
+matrix holds about 65,000 pairs, and that tail is the Gaussian fit's extrapolation.
+
+The register is not drawn, so its area is an estimate from device counts at the drawn array's
+density (the cell is 4.40 x 1.38 um, 6.07 um2 for six devices). A pixel holds 198 devices:
+16 pairs (97 um2 as cells) and 102 devices of inverters and gates, about 103 um2 at the same
+density, so about 200 um2 in all. The target is half the cell area of eight kit flip-flops
+(8 x 52.6 um2 / 2 = 210 um2). The inverters and gates will not pack as densely as the cell, so
+whether a drawn register stays within the target is open until it is drawn.
+
 ## CPU time
 
-The CPU minutes of each bench in the clean-clone run of commit d81d6c7, on 8 cores with every
+The CPU minutes of each bench in the clean-clone run of commit ca2edf3, on 8 cores with every
 run single-threaded and no other run of the project on the machine, taken as each run's wall
-time (from its deck's creation to its log's last write). The whole `.ci/run` took 40 minutes
-37 s of wall time and 259 CPU-minutes (user and system time of the whole job, GNU time), against
-the 50 minutes asked for with the logic and the co-simulation; the aim of 30 is not reached.
-The specification rows took 36.1 of those minutes and the three planted faults 3.6 (run side by
-side after the rows); the array's own configuration (DRC, LVS, extraction, array standby,
-layout fault) took 20 s. The benches that this run shares with the run of commit 6ded3fb (210
-CPU-minutes, 33 minutes 53 s) took 20 to 50% longer each here (split 56 against 37
-CPU-minutes, its longest sample 32 s against 18 s), with unchanged decks; the machine ran
-nothing else of the project in either run, and the cause was not found.
+time (from its deck's creation to its last file's last write). The whole `.ci/run` took 39
+minutes 18 s of wall time and 275 CPU-minutes (user and system time of the whole job, GNU time),
+against the 50 minutes asked for with the logic and the co-simulation; the aim of 30 is not
+reached. The specification rows took 34.8 of those minutes and the four planted faults 3.7 (run
+side by side after the rows); the array's own configuration (DRC, LVS, extraction, array
+standby, layout fault) took 21 s. The benches that this run shares with the run of commit
+d81d6c7 (259 CPU-minutes, 40 minutes 37 s) mostly took less here with unchanged decks (split 38
+against 56 and pattern 36.5 against 44 CPU-minutes; setup and hold 4% more), so the register's
+58 CPU-minutes added only 16 to the whole job.
 
 | bench | runs | CPU minutes | longest run (s) |
 |---|---|---|---|
-| split | 150 | 55.8 | 32 |
-| setup_hold | 4 | 50.6 | 856 |
-| pattern (co-simulated) | 5 | 44.0 | 555 |
-| model | 6 | 28.4 | 297 |
-| access | 10 | 16.7 | 111 |
-| offset | 150 | 14.9 | 11 |
-| active | 5 | 13.3 | 167 |
-| write_slack | 62 | 12.0 | 16 |
-| unique | 1 | 8.6 | 514 |
-| wm | 250 | 2.8 | 1 |
-| snm | 250 | 2.0 | 1 |
-| standby | 1 | 1.7 | 102 |
-| ctrl_flow | 1 | 1.2 | 73 |
-| ctrl_bench | 1 | 0.1 | 7 |
+| setup_hold | 4 | 52.7 | 879 |
+| pixcfg_chain | 5 | 46.7 | 604 |
+| split | 150 | 38.1 | 20 |
+| pattern (co-simulated) | 5 | 36.5 | 462 |
+| model | 6 | 26.4 | 274 |
+| access | 10 | 14.2 | 95 |
+| active | 5 | 11.0 | 140 |
+| offset | 150 | 10.2 | 7 |
+| write_slack | 62 | 9.3 | 13 |
+| unique | 1 | 6.8 | 407 |
+| pixcfg_pair | 60 | 5.9 | 7 |
+| pixcfg_one | 5 | 2.9 | 40 |
+| snm | 250 | 2.5 | 1 |
+| wm | 250 | 2.3 | 1 |
+| standby | 1 | 1.5 | 91 |
+| ctrl_flow | 1 | 1.1 | 68 |
+| pixcfg_standby | 1 | 0.1 | 7 |
+| ctrl_bench | 1 | 0.1 | 8 |
 | ctrl_reset | 1 | 0.0 | 0.4 |
-| faults: bitcell_pullup_as_pulldown (model at sf) | 1 | 3.5 | 212 |
-| faults: wdrv_min_width (write slack at sf and ss) | 2 | 0.3 | 9 |
+| faults: bitcell_pullup_as_pulldown (model at sf) | 1 | 3.6 | 218 |
+| faults: pixcfg_master_phase (one-pixel readback at every corner) | 5 | 2.2 | 29 |
+| faults: wdrv_min_width (write slack at sf and ss) | 2 | 0.3 | 8 |
 | faults: ctrl_full_late (cocotb bench) | 1 | 0.0 | 0.8 |
-| total | | 256 | |
+| total | | 274 | |
 
-The model prints its own CPU time with that of the simulators it runs (`model_cpu_s`): 265 to
-293 s a corner in this run (293 s at tt, 274 s at ss 1.08 V -40 C), most of it in the 50 snm,
+The chain bench is the register's cost: about 9 CPU-minutes a corner here, 7 when run alone,
+because its decks need TMAX 0.1 ns (Per-pixel configuration register, above); that is more than
+the few CPU-minutes a corner aimed at, and three cheaper settings failed (doc/failures.md).
+Its five runs start with the setup and hold runs, 17.4 minutes into the rows; four end by 27.6
+minutes, and the fifth, which waited for a free core, ends the rows at 34.1 minutes, after the
+last setup and hold run (32.0 minutes).
+
+The model prints its own CPU time with that of the simulators it runs (`model_cpu_s`): 255 to
+271 s a corner in this run, most of it in the 50 snm,
 50 wm and 30 offset samples at 1.08 V and the nominal split deck. A timing of one model run at
 ss before the bench joined the rows was made while it was built but not recorded, so the table
 gives the CI runs' figures only. The flow prints its own wall and CPU time (`flow_wall_s`,
-`flow_cpu_s`): 72.9 s and 82.9 s in this run.
+`flow_cpu_s`): 68 s and 75 s in this run.
 
-The recorded runs outside CI for this commit, on the same clean clone after CI: `make inverse`
+The recorded runs outside CI of commit d81d6c7, on its clean clone after CI: `make inverse`
 took 13 minutes of wall time and 34 CPU-minutes (five runs, four at a time), `make energy` one
 run of 2.4 minutes, and `make plots` 12.8 CPU-minutes (nine access runs and one split run, plus
-the split run again by hand for its waveforms, about 25 s).
+the split run again by hand for its waveforms, about 25 s). They were not repeated for commit
+ca2edf3, which changes none of the macro's blocks or decks. `make crossings` on commit 9bc4c35
+(73 runs, six at a time) took 14 minutes 33 s of wall time and 45 CPU-minutes.
 
 Where the time went was measured before cutting (ngspice's own accounting, `.option acct`, on
 hand runs of signoff's decks). The whole-macro benches lost their 39 kit flops (about 900
@@ -411,11 +539,11 @@ whole-macro run (doc/failures.md). What is left is transient: a split sample spe
 iterations at about 25 ms each, almost all of it in evaluating the transistor models; each of
 the setup and hold bench's six transients a run spends 150 of its 168 s in the model evaluation
 of its 1,362 devices.
-Most of the wall time is the benches' CPU time spread over 8 cores (256 CPU-minutes are 32
-minutes). Signoff starts the runs in the order of the rows, the specification's first; the
-pattern runs start at once, the six model runs 17.3 minutes into the rows, the flow at 19.1 and
-the four setup and hold runs, the longest, between 20.0 and 21.9 minutes. Those four were the
-last to end, 31.8 to 36.0 minutes into the rows.
+Most of the wall time is the benches' CPU time spread over 8 cores (274 CPU-minutes are 34
+minutes). Signoff starts the runs in the order of the rows, the specification's first; in the run
+of commit ca2edf3 the pattern runs start at once, the six model runs 13.0 minutes into the rows,
+the flow at 14.7 and the four setup and hold runs between 15.2 and 17.4 minutes; those end 27.4
+to 32.0 minutes into the rows.
 The co-simulated pattern runs cost about what the pin-driven ones did (longest 555 s against
 520 s in the run of commit 6ded3fb), because the deck keeps ngspice's truncation tolerance at
 the 7 of the other benches (doc/failures.md).
@@ -425,9 +553,11 @@ estimate with this run's run times put the end of the run no earlier.
 
 ## What is not built yet
 
-The per-pixel configuration register of the specification's later phase is not built, and
-stands in `signoff/pending`. The periphery (decoder, precharge, write drivers, sense amplifiers
-and control) is not drawn; it is simulated as schematics with estimated wire loads on PCHB, SAE,
-ISO and WEN. The wordlines are not strapped, and their poly resistance is counted in the error
-budget only. The controller's routed block is not taken to GDS or LVS (the flow's `make lvs`
-fails as installed), since the specification asks for routing and timing only.
+Every part of the specification is built, and `signoff/pending` is empty. The periphery (decoder,
+precharge, write drivers, sense amplifiers and control) is not drawn; it is simulated as
+schematics with estimated wire loads on PCHB, SAE, ISO and WEN. The wordlines are not strapped,
+and their poly resistance is counted in the error budget only. The configuration register is
+not drawn, so its area is an estimate. The controller's routed block is not taken to GDS or LVS
+(the flow's `make lvs` fails as installed), since the specification asks for routing and timing
+only. The findings of the reviews of the landed model and controller (L1 to L5) and of the plan
+for the macro drawn whole (M1 to M5) are not built yet (doc/design_review.rst).

@@ -132,6 +132,28 @@ that drive and load the pins sit on their own supply outside these figures. The 
 about as much as the array: its clock buffers, gates and flops switch in every access, while a
 write or a read moves one wordline and the bitlines of 16 columns.
 
+## The configuration register
+
+fb_pixcfg holds one pixel's eight configuration bits (TRIM3..TRIM0, MASK, CAL, AMON, CMON) in a
+static two-phase shift register, loaded serially along the column; fb_pixcfg_clk makes PHI1 and
+PHI2 from the shift clock at the column's end and drives a column of 64 pixels (README,
+Per-pixel configuration register, has the ports and the loading sequence). CFGEN low holds MASK
+high and the other outputs low, so a pixel is masked through every load.
+
+| figure | value | conditions |
+|---|---|---|
+| shift clock | up to 20 MHz, every bit read back at every corner | chain of four pixels at the far end of the column |
+| SIN | taken while PHI1 is high; change it while PHI2 is high | |
+| far-end non-overlap, smallest | 2.08 ns (ff 1.32 V 105 C); 0.74 ns with the wire capacitance doubled | 0.2 V to 0.2 V, every edge |
+| standby a pixel, clocks stopped with either phase high | 0.0825 uA (target 0.15 uA) | ff 1.32 V 105 C |
+| pair write margin, mean - 5 sigma of 30 samples | 212.2 mV | sf 1.08 V -40 C |
+| pair hold margin, mean - 5 sigma of 30 samples | 349.5 mV | fs 1.32 V 105 C |
+| area a pixel | about 200 um2, an estimate from device counts at the array's cell density (not drawn) | target 210 um2 |
+
+The figures come from the clean-clone CI run of commit ca2edf3 on schematics, with the column's
+clock wires (4 mm of 0.3 um Metal2, 64 sections) and the other pixels' loads estimated, except
+the doubled-wire figure, which is `make crossings` on commit 9bc4c35 (doc/corner_crossings.md).
+
 ## Figures at every corner
 
 The tables give, for each row of the specification and each of its own rows, the value nearest
@@ -141,7 +163,7 @@ not run.
 
 <!-- figures: written by tools/datasheet_tables.py; edit the script, not this part -->
 
-The tables are written by tools/datasheet_tables.py from `spec/values.csv` of the clean-clone CI run of commit d81d6c7 (`.ci/run`, SIGNOFF PASS); edit the script, not the tables. "From" names the source: extracted array (with the periphery as schematics), schematic, model, RTL, routed block or layout.
+The tables are written by tools/datasheet_tables.py from `spec/values.csv` of the clean-clone CI run of commit ca2edf3 (`.ci/run`, SIGNOFF PASS); edit the script, not the tables. "From" names the source: extracted array (with the periphery as schematics), schematic, model, RTL, routed block or layout.
 
 ### Function and timing
 
@@ -216,6 +238,23 @@ The tables are written by tools/datasheet_tables.py from `spec/values.csv` of th
 | pointer controller after the stock OpenROAD flow: hold slack at the slow and fast corners | at least 0 | ns | 0.1541 |  |  |  |  | routed block |
 | pointer controller after the stock OpenROAD flow: routing violations | at most 0 | violations | 0 |  |  |  |  | routed block |
 | pointer controller after the stock OpenROAD flow: core area | no limit | um2 | 9812 |  |  |  |  | routed block |
+
+### Configuration register
+
+| Row | Limit | Unit | tt | ss | ff | sf | fs | From |
+|---|---|---|---|---|---|---|---|---|
+| configuration register, four pixels at the far end of a 64-pixel column: PRBS7 bits shifted in at 20 MHz, held with the clocks stopped, and read back on SOUT at fixed clock counts | at least 32 | bits | 32 | 32 | 32 | 32 | 32 | schematic |
+| configuration register: outputs within 10% of VDD of the loaded bit from CFGEN's rise to its fall, clocks stopped | at least 32 | outputs | 32 | 32 | 32 | 32 | 32 | schematic |
+| configuration register: outputs that leave the level CFGEN low forces (MASK high, the rest low) by more than 10% of VDD while bits shift through with CFGEN low | at most 0 | outputs | 0 | 0 | 0 | 0 | 0 | schematic |
+| configuration register clocks at the far end of the column: the rising phase passes 0.2 V after the falling phase is below 0.2 V, smallest gap over every edge | at least 0 | ns | 2.222 | 3.2 | 2.077 | 2.39 | 3.704 | schematic |
+| configuration register chain bench: storage nodes at their preset level just before the first shift | at least 128 | nodes | 128 | 128 | 128 | 128 | 128 | schematic |
+| configuration register, one pixel at the far end of a 64-pixel column: 8 PRBS7 bits shifted in and read back on SOUT, 16 shifts at 20 MHz | at least 8 | bits | 8 | 8 | 8 | 8 | 8 | schematic |
+| one-pixel readback bench: storage nodes at their preset level just before the first shift | at least 32 | nodes | 32 | 32 | 32 | 32 | 32 | schematic |
+| configuration register pair: highest series voltage on the low write input that still flips the pair, smaller direction, mean of 30 mismatch samples | at least 0 | mV |  |  |  | 324.2 |  | schematic |
+| configuration register pair: write margin, sigma of 30 mismatch samples | at most 216 | mV |  |  |  | 22.4 |  | schematic |
+| configuration register pair: static noise margin with its access devices off and the driver holding the opposite data, smaller state, mean of 30 mismatch samples | at least 0 | mV |  |  |  |  | 433.4 | schematic |
+| configuration register pair: hold margin, sigma of 30 mismatch samples | at most 132 | mV |  |  |  |  | 16.77 | schematic |
+| configuration register: one pixel's supply current with the shift clocks stopped, the worse of PHI1 and PHI2 held high | at most 0.15 | uA |  |  | 0.08255 |  |  | schematic |
 
 ### Area
 
