@@ -260,17 +260,18 @@ spice/fb_ctrl.spice only to decks that use fb_ctrl itself. benches/gen_energy.py
 whole file with fb_ctrl renamed, so its helper cells come along.
 
 ## Configuration chain stopped or lost bits at large time steps
-The first chain deck ran with TMAX 0.5 ns. At most corners the transient stopped with "timestep
-too small" a few nanoseconds after an SCLK edge, always named at the SCLK input (the kit
-buffer's inner node, SCLK or the generator's SCLKB), and where it ran through, storage pairs
-flipped within a single time step: at tt a slave's nodes went from 0 and 1.2 V to 0.88 and
-0.07 V in one 0.42 ns step while its access devices were off, and at ff 6 to 18 of the 32 bits
-came back wrong. The same one-pixel deck at 0.1 ns read back every bit. Tried and dropped: the
-trapezoidal rule (which left point-to-point ringing on the SCLK nodes), gear, KLU, rshunt at 1e9
-to 1e12 ohm, xmu 0.4, trtol 1, estimated wire capacitance on every storage and buffer node, TMAX
-0.2 and 0.25 ns, and forced breakpoints every 0.1 ns around each edge (every corner right, but
-700 s a run). The chain and one-pixel decks now run gear at TMAX 0.1 ns; all five corners read
-back every bit, at about 7 CPU-minutes a chain run, more than the few minutes aimed at.
+The first chain and one-pixel decks ran with TMAX 0.5 ns. At most corners the transient stopped
+with "timestep too small" a few nanoseconds after an SCLK edge, always named at the SCLK input
+(the kit buffer's inner node, SCLK or the generator's SCLKB), and where it ran through, storage
+pairs flipped within a single time step. In the one-pixel deck at tt a slave's nodes went from 0
+and 1.2 V to 0.88 and 0.07 V in one 0.42 ns step while its access devices were off, and in the
+chain at ff 6 to 18 of the 32 bits came back wrong. The same one-pixel deck at 0.1 ns read back
+every bit. Tried and dropped: the trapezoidal rule (which left point-to-point ringing on the
+SCLK nodes), gear, KLU, rshunt at 1e9 to 1e12 ohm, xmu 0.4, trtol 1, estimated wire capacitance
+on every storage and buffer node, TMAX 0.2 and 0.25 ns, and forced breakpoints every 0.1 ns
+around each edge (right at the three corners tried, but 700 s a run). The chain and one-pixel
+decks now run gear at TMAX 0.1 ns; all five corners read back every bit, at about 7 CPU-minutes
+a chain run, more than the few minutes aimed at.
 
 ## Runs stopped at the SCLK input
 With the generator's two input gates, and later 5 fF of wire, as the kit buffer's only load, runs
