@@ -16,7 +16,7 @@ STOP = 200.0            # ns, clocks stopped in the chain bench between the load
 TMAX = 0.1
 THRESHOLD = 0.2         # V, the far-end non-overlap is judged where the phases pass this level
 STAGES = 8
-# outputs by stage, in the order of fb_pixcfg's ports at the stage's gate
+# output gated from each stage, stage 0 first; SOUT is stage 7's Q
 OUTPUTS = ["CMON", "AMON", "CAL", "MASK", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
 GATED_HIGH = {"MASK"}   # the outputs that CFGEN low holds high
 

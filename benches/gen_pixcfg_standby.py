@@ -7,6 +7,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import gen_decks  # noqa: E402
 from gen_energy import split_supply, subckt  # noqa: E402
+from gen_pixcfg import EDGE, OUTPUTS, PERIOD  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELL = ROOT / "spice" / "fb_pixcfg.spice"
@@ -22,8 +23,6 @@ ENABLE = "Xen"
 
 PORTS = ["SIN", "SOUT", "PHI1", "PHI2", "CFGEN", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "MASK", "CAL", "AMON", "CMON"]
 INPUTS = ["PHI1", "PHI2", "SIN", "CFGEN"]
-# output gated from each stage, stage 0 first; SOUT is stage 7's Q
-OUTPUTS = ["CMON", "AMON", "CAL", "MASK", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
 
 # bit left in each stage, stage 0 first
 # Neighbours both differ and agree, so the off access devices see both a full swing and none. MASK is
@@ -32,8 +31,6 @@ OUTPUTS = ["CMON", "AMON", "CAL", "MASK", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
 PATTERN = [0, 1, 1, 1, 0, 0, 1, 1]
 
 # timing in ns, from the start of each shift period unless noted
-PERIOD = 50.0
-EDGE = 0.5
 FIRST = 10.0
 PHI1_FALL = 21.5
 PHI2_RISE = 25.0
