@@ -5,18 +5,29 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/flare_bank.toml
 ARRAY_CONFIG := signoff/flare_bank_array.toml
+CORE_CONFIG := signoff/flare_bank_core.toml
 TYPICAL := tt_1v20_27C
 
 .PHONY: all gds cosim pattern decks check-decks test pending budget crossings model tails inverse energy plots clean
 
 all: gds pattern
 
-# drawn core: fb_array with its replica column, from the klayout.db script
-GDS := build/gds/fb_array.gds
+# drawn core: the leaves from their klayout.db scripts, then fb_core assembled from them
+LEAVES := build/gds/fb_array.gds build/gds/fb_rowdec.gds build/gds/fb_column.gds
+GDS := $(LEAVES) build/gds/fb_core.gds
 gds: $(GDS)
-$(GDS): layout/fb_array.py
+build/gds/fb_array.gds: layout/fb_array.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/fb_array.py $@
+build/gds/fb_rowdec.gds: layout/fb_rowdec.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/fb_rowdec.py $@
+# fb_sa, fb_column and fb_column_replica, from one script
+build/gds/fb_column.gds: layout/fb_column.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/fb_column.py $(dir $@)
+build/gds/fb_core.gds: layout/fb_core.py $(LEAVES)
+	$(PYTHON_EXE) layout/fb_core.py $@
 
 # the pattern bench's logic for ngspice's d_cosim, through Verilator
 # vlnggen names its library after the first .v source, so with .sv sources it writes ".so", which is
@@ -59,6 +70,7 @@ test: check-decks gds cosim
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(ARRAY_CONFIG)
+	$(SIGNOFF) run $(CORE_CONFIG)
 	@$(MAKE) --no-print-directory pending
 
 pending:

@@ -13,10 +13,9 @@ SPICE = ROOT / "spice"
 # pin receivers of fb_ctrl: the CLK inverters and the CE, WE, A and D input buffers
 RECEIVERS = {"Xclk0", "Xclk1", "Xice", "Xiwe"} | {f"Xia{i}" for i in range(4)} | {f"Xid{i}" for i in range(16)}
 
-# supply of each block of flare_bank, by instance name
-DOMAINS = [("VDDC", re.compile(r"Xctrl$")),
-           ("VDDR", re.compile(r"Xdec$")),
-           ("VDDA", re.compile(r"X(arr|pre\d+|wd\d+|sa\d+|pre_r|wd_r|sa_r)$"))]
+# supply of each block of fb_core, by instance name
+DOMAINS = [("VDDR", re.compile(r"Xdec$")),
+           ("VDDA", re.compile(r"X(arr|col\d+|rep)$"))]
 
 SUPPLIES = [("VDDA", "array with its column periphery (cells, replica, precharge, write drivers, sense amplifiers)"),
             ("VDDR", "row decoder and wordline drivers"),
@@ -82,8 +81,29 @@ def ctrl_energy_block(lines):
     return out + [".ends fb_ctrl_energy"]
 
 
+def core_energy(text):
+    """fb_core with the row decoder on VDDR and the array with its column slices on VDDA, as
+    fb_core_energy; every instance must belong to a block."""
+    lines = subckt(text, "fb_core")
+    header = lines[0].split()
+    if header[-2:] != ["VDD", "VSS"]:
+        raise ValueError("fb_core's ports do not end with VDD VSS")
+    out = [" ".join([".subckt", "fb_core_energy"] + header[2:-2] + ["VDDA", "VDDR", "VSS"])]
+    for line in lines[1:-1]:
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            domain = [d for d, pattern in DOMAINS if pattern.match(words[0])]
+            if len(domain) != 1:
+                raise ValueError(f"instance {words[0]} belongs to {len(domain)} blocks")
+            line = split_supply(line, "VDD", domain[0])
+        elif words and words[0][0] in "RrCcLl" and "VDD" in words:
+            raise ValueError(f"{words[0]} on VDD belongs to no block")
+        out.append(line)
+    return out + [".ends fb_core_energy"]
+
+
 def top_energy(text):
-    """flare_bank with each block on its own supply; every instance must belong to a block."""
+    """flare_bank with fb_ctrl on VDDC (its pin receivers on VDDI) and fb_core on VDDA and VDDR."""
     lines = subckt(text, "flare_bank")
     header = lines[0].split()
     if header[-2:] != ["VDD", "VSS"]:
@@ -92,15 +112,15 @@ def top_energy(text):
     for line in lines[1:-1]:
         words = line.split()
         if words and words[0][0] in "Xx":
-            domain = [d for d, pattern in DOMAINS if pattern.match(words[0])]
-            if len(domain) != 1:
-                raise ValueError(f"instance {words[0]} belongs to {len(domain)} blocks")
-            line = split_supply(line, "VDD", domain[0])
             if words[-1] == "fb_ctrl":
-                words = line.split()
-                vddc = words.index("VDDC")
-                line = " ".join(words[:vddc + 1] + ["VDDI"] + words[vddc + 1:-1] + ["fb_ctrl_energy"])
-        elif words and words[0][0] in "RrLl" and "VDD" in words:
+                line = split_supply(line, "VDD", "VDDC VDDI")
+                line = line[:line.rindex(" ")] + " fb_ctrl_energy"
+            elif words[-1] == "fb_core":
+                line = split_supply(line, "VDD", "VDDA VDDR")
+                line = line[:line.rindex(" ")] + " fb_core_energy"
+            else:
+                raise ValueError(f"instance {words[0]} belongs to no block")
+        elif words and words[0][0] in "RrCcLl" and "VDD" in words:
             raise ValueError(f"{words[0]} on VDD belongs to no block")
         out.append(line)
     return out + [".ends flare_bank_energy"]
@@ -133,9 +153,11 @@ def energy_deck():
         raise ValueError("the generated deck's supply or macro line has changed")
     text = text.replace(old, "\n".join(supplies))
     text = text.replace(" VDD 0 flare_bank", " " + " ".join(s for s, _ in SUPPLIES) + " 0 flare_bank_energy")
-    derived = ["", "* the macro's top level and fb_ctrl with split supplies, derived from spice/flare_bank.spice",
-               "* and spice/fb_ctrl.spice by this generator", "* ---- spice/fb_ctrl.spice, fb_ctrl as fb_ctrl_energy"]
+    derived = ["", "* the macro's top level, fb_ctrl and fb_core with split supplies, derived from",
+               "* spice/flare_bank.spice, spice/fb_ctrl.spice and spice/fb_core.spice by this generator",
+               "* ---- spice/fb_ctrl.spice, fb_ctrl as fb_ctrl_energy"]
     derived += ctrl_energy((SPICE / "fb_ctrl.spice").read_text())
+    derived += ["* ---- spice/fb_core.spice, fb_core as fb_core_energy"] + core_energy((SPICE / "fb_core.spice").read_text())
     derived += ["* ---- spice/flare_bank.spice, flare_bank as flare_bank_energy"] + top_energy((SPICE / "flare_bank.spice").read_text())
     include = ".include ../spice/flare_bank.spice"
     return text.replace(include, include + "\n" + "\n".join(derived), 1)

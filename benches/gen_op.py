@@ -25,8 +25,8 @@ HERE = pathlib.Path(__file__).resolve().parent
 
 # which nodes each file keeps
 KEEP = {
-    "split": lambda name: not name.startswith(("n.", "xarr.")),
-    "macro": lambda name: name.startswith("xdut.") and not name.startswith("xdut.xarr."),
+    "split": lambda name: not name.startswith(("n.", "xcore.xarr.")),
+    "macro": lambda name: name.startswith("xdut.") and not name.startswith("xdut.xcore.xarr."),
 }
 SOURCE = {"split": "split", "macro": "pattern"}
 

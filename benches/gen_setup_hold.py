@@ -286,7 +286,7 @@ def deck(steps=STEPS):
     w("")
     w("* control block; A3 to A1 and D15 to D1 stay low, and the Q latches of columns 1 to 15 hold")
     pins = ("CLK CE WE 0 0 0 A0 " + " ".join(["0"] * 15) + " D0 AL3 AL2 AL1 AL0 "
-            + " ".join(f"DL{k}" for k in range(15, -1, -1)) + " WLEN WEN PCHB SAE ISO RBL RWL "
+            + " ".join(f"DL{k}" for k in range(15, -1, -1)) + " WLEN WEN PCHB SAE ISO DET RWL "
             + " ".join(["0 0"] * 15) + " SQ0 SQB0 " + " ".join(f"Q{k}" for k in range(15, 0, -1)) + " Q0 VDD 0 fb_ctrl")
     cur = "Xctrl "
     for word in pins.split():
@@ -300,20 +300,16 @@ def deck(steps=STEPS):
     w("XLQ0 QL0 QLN0 CLK Q0 VDDB VDDB 0 sg13g2_dfrbp_1")
     w("CQ0 Q0 0 5f")
     w("")
-    w("* row decoder and replica column with its periphery")
+    w("* row decoder, replica column and its slice with the detector")
     w("Xdec AL3 AL2 AL1 AL0 WLEN")
     w("+ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDD 0 fb_rowdec")
     w("Xrep RWL RBL VDD 0 fb_replica")
-    w("Xpre_r RBL VDD PCHB VDD fb_precharge")
-    w("Xwd_r RBL VDD 0 0 VDD 0 fb_wdrv")
-    w("Xsa_r RBL VDD 0 0 SAQR SAQBR VDD 0 fb_sa")
+    w("Xrep_s RBL PCHB DET VDD 0 fb_column_replica")
     w("")
-    w("* column 0: 16 cells and its periphery")
+    w("* column 0: 16 cells and its slice")
     for r in range(16):
         w(f"Xr{r}c0 BL0 BLB0 WL{r} VDD 0 fb_bitcell")
-    w("Xpre0 BL0 BLB0 PCHB VDD fb_precharge")
-    w("Xwd0 BL0 BLB0 DL0 WEN VDD 0 fb_wdrv")
-    w("Xsa0 BL0 BLB0 SAE ISO SQ0 SQB0 VDD 0 fb_sa")
+    w("Xcol0 BL0 BLB0 PCHB WEN DL0 ISO SAE SQ0 SQB0 VDD 0 fb_column")
     w("")
     w("* columns 1 to 15 as their gate capacitance, about 1.7 fF per um of gate width")
     w("* Lumped to keep the search's CPU time down: the figures come from fb_ctrl's own sampling.")
@@ -324,7 +320,7 @@ def deck(steps=STEPS):
     w("Cld_wl0 WL0 0 15f")
     w("Cld_wl1 WL1 0 15f")
     w("")
-    w("* estimated wire loads, as at the top level")
+    w("* estimated wire loads of the schematic cells and of the lines across the columns left out")
     w("Cbl0 BL0 0 6f")
     w("Cblb0 BLB0 0 6f")
     for r in range(16):

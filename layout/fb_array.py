@@ -261,6 +261,17 @@ via2(top_cell, x_rwl, -1.20)
 box(top_cell, "Metal2", x_rwl - 0.10, -1.345, x_rwl + 0.10, rwl_top)
 pin(top_cell, "Metal3", "RWL", x_left, -1.30, x_left + 0.40, -1.10)
 
+# The column slices abut the lower tap row's edge: bitlines, VDD tracks and the VSS edges run
+# down to it in Metal2.
+y_edge = -2.03
+for column in range(COLUMNS + 1):
+    x0 = column * W + (REPLICA_GAP if column == COLUMNS else 0.0)
+    tracks = [X_NMOS_CONTACT, X_VDD, W - X_VDD, W - X_NMOS_CONTACT]
+    for x in tracks:
+        box(top_cell, "Metal2", x0 + x - 0.10, y_edge, x0 + x + 0.10, 0.0)
+for x in [column * W for column in range(COLUMNS + 1)] + [x_replica + W]:
+    box(top_cell, "Metal2", x - 0.10, y_edge, x + 0.10, -1.93)
+
 # bitline, supply and RBL ports
 for column in range(COLUMNS):
     x_bl = column * W + (W - X_NMOS_CONTACT if column % 2 else X_NMOS_CONTACT)

@@ -341,11 +341,12 @@ class ReadPath:
 
     The low bitline: dq/dt = I_cell(V_WL(t) - shift, V), with V from the bitline's charge curve.
     The high bitline: its own charge curve under the leakage of the fifteen unselected cells,
-    less the droop that the falling bitline pulls through the sense amplifier.
+    less the droop that the falling bitline pulls through the sense amplifier until ISO cuts
+    the sense amplifier off (isolation, the time ISO reaches VDD - 0.4 V; None: never).
     The replica bitline: dq/dt = k I_rep(V_RWL(t), V), with its own charge curve."""
 
     def __init__(self, cell, replica, leakage, bitline, replica_line, droop, wordline,
-                 replica_wordline, gate_shift=0.0):
+                 replica_wordline, gate_shift=0.0, isolation=None):
         self.cell = cell
         self.replica = replica
         self.leakage = leakage
@@ -355,6 +356,7 @@ class ReadPath:
         self.wordline = wordline
         self.replica_wordline = replica_wordline
         self.gate_shift = gate_shift
+        self.isolation = isolation
 
     def low_bitline(self, start, stop, floor=0.0):
         shift = self.gate_shift
@@ -364,7 +366,10 @@ class ReadPath:
     def high_bitline(self, low):
         leak = discharge(self.bitline, lambda gate, volts: self.leakage(volts), None,
                          low.time[0], low.time[-1])
-        drop = np.interp(low.volts, self.droop.low, self.droop.drop)
+        coupled = low.volts
+        if self.isolation is not None:
+            coupled = np.where(low.time > self.isolation, low(self.isolation), low.volts)
+        drop = np.interp(coupled, self.droop.low, self.droop.drop)
         return Waveform(low.time, leak.volts - drop)
 
     def rbl(self, start, stop, floor=0.0):

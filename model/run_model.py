@@ -265,7 +265,7 @@ def split_presets(kept):
     for line in (ROOT / "benches" / "split.sp").read_text().splitlines():
         if not line.startswith(".ic "):
             continue
-        items = [(node, value) for node, value in re.findall(r"v\(xarr\.(\w+)\)=(\S+)", line)
+        items = [(node, value) for node, value in re.findall(r"v\(xcore\.xarr\.(\w+)\)=(\S+)", line)
                  if node in kept]
         if items:
             lines.append(".ic " + " ".join(f"v(xcut.{node})={value}" for node, value in items))
@@ -373,10 +373,10 @@ class Supply:
                 STOP=f"{stop:.4e}")
             log = self.run("chain", title, body, control)
             try:
-                figures = fbm.read_figures(log, ["t_det", "t_sae"])
+                figures = fbm.read_figures(log, ["t_det", "t_sae", "t_iso"])
             except fbm.BlockRunError:
                 continue
-            return figures["t_det"], figures["t_sae"]
+            return figures["t_det"], figures["t_sae"], figures["t_iso"]
         raise RunError(f"{self.tag}: SAE never rose in the chain run, see {log}")
 
     # -- the read path
@@ -403,9 +403,10 @@ class Supply:
         rbl = path.rbl(start, stop)
         self.t_wl = wordline.crossing(vdd / 2)
         self.t_rwl = replica_wordline.crossing(vdd / 2)
-        self.t_det, self.t_sae = self.chain(rbl, replica_wordline)
-        if not self.t_wl < self.t_det < self.t_sae < stop:
-            raise RunError(f"{self.tag}: wordline, trip and SAE out of order or past the window")
+        self.t_det, self.t_sae, self.t_iso = self.chain(rbl, replica_wordline)
+        if not self.t_wl < self.t_det < self.t_iso < self.t_sae < stop:
+            raise RunError(f"{self.tag}: wordline, trip, ISO and SAE out of order or past the window")
+        path.isolation = self.t_iso
         self.split, self.low = path.split(start, self.t_sae + 50e-12)
         self.cell = cell
         self.replica = replica
@@ -419,7 +420,8 @@ class Supply:
         """Split at SAE of a cell whose read current is that of a wordline lowered by shift."""
         path = fbm.ReadPath(self.cell, self.replica, self.leakage, self.bitline,
                             self.replica_line, self.droop, self.path.wordline,
-                            self.path.replica_wordline, gate_shift=shift)
+                            self.path.replica_wordline, gate_shift=shift,
+                            isolation=self.t_iso)
         split, _ = path.split(WL_START * 1e-9, self.t_sae + 1e-12)
         return split(self.t_sae)
 
@@ -442,10 +444,10 @@ def falling_part(wave, vdd):
 def trip_split_lines():
     """Split at the detector's trip (DET through VDD/2), the smaller of the two read columns."""
     return ["* model: split at the detector's trip, both read columns",
-            "meas tran model_bl15_det find v(bl15) when v(xtim.det)=vhalf rise=1",
-            "meas tran model_blb15_det find v(blb15) when v(xtim.det)=vhalf rise=1",
-            "meas tran model_bl14_det find v(bl14) when v(xtim.det)=vhalf rise=1",
-            "meas tran model_blb14_det find v(blb14) when v(xtim.det)=vhalf rise=1",
+            "meas tran model_bl15_det find v(xcore.bl15) when v(det)=vhalf rise=1",
+            "meas tran model_blb15_det find v(xcore.blb15) when v(det)=vhalf rise=1",
+            "meas tran model_bl14_det find v(xcore.bl14) when v(det)=vhalf rise=1",
+            "meas tran model_blb14_det find v(xcore.blb14) when v(det)=vhalf rise=1",
             "let model_trip_split_mv = 1000 * min(model_blb15_det - model_bl15_det,"
             " model_bl14_det - model_blb14_det)"]
 
@@ -453,6 +455,11 @@ def trip_split_lines():
 def split_bench(corner):
     """The nominal split bench at the corner, with the split also taken at the detector's trip."""
     title, body, control = deck_parts(ROOT / "benches" / "split.sp")
+    # fb_core is the level above the listed leaves, so it is no cell of signoff's netlist and
+    # comes from its own file
+    listed = subckt_blocks(corner.netlist)
+    above = subckt_blocks(ROOT / "spice" / "fb_core.spice")
+    body = [line for name, block in above.items() if name not in listed for line in block] + body
     control = [line for line in control if line.strip().lower() != "quit"]
     # These lines go in right after the bench sets vhalf, ahead of the bench's own measures.
     anchor = [k for k, line in enumerate(control) if line.strip().lower().startswith("let vhalf")]
@@ -677,7 +684,7 @@ def main():
             "i_leak15_na": 1e9 * own.leakage(corner.vdd),
             "c_bl_ff": 1e15 * own.bitline.capacitance(corner.vdd, corner.vdd - 0.2),
             "c_rbl_ff": 1e15 * own.replica_line.capacitance(corner.vdd, corner.vdd - 0.2),
-            "droop_at_sae_mv": 1000 * own.droop(own.low(own.t_sae)),
+            "droop_at_sae_mv": 1000 * own.droop(own.low(min(own.t_sae, own.t_iso))),
         })
 
         own_bit = own_high = None

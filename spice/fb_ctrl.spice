@@ -98,8 +98,8 @@ Xr SQ OUT OUTB VDD VSS fb_ctrl_nor2 wn=0.3u wp=0.6u
 Xd OUTB Q VDD VSS fb_ctrl_inv wn=0.6u wp=1.2u
 .ends fb_ctrl_qlatch
 
-* self-timed core: replica detector, done latch, wordline, write and sense enables, precharge
-.subckt fb_ctrl_timing CYC WEQ RBL RWL WLEN WEN SAE ISO PCHB VDD VSS
+* self-timed core: done latch, wordline, write and sense enables, isolation, precharge
+.subckt fb_ctrl_timing CYC WEQ DET RWL WLEN WEN SAE ISO PCHB VDD VSS
 Xcycb CYC CYCB VDD VSS fb_ctrl_inv
 Xweb WEQ WEQB VDD VSS fb_ctrl_inv
 
@@ -112,10 +112,7 @@ Xdl3 DL_3 DL_4 VDD VSS fb_ctrl_inv wn=0.2u wp=0.4u lengthn=0.3u lengthp=0.3u
 Xdl4 DL_4 DL_5 VDD VSS fb_ctrl_inv wn=0.2u wp=0.4u lengthn=0.3u lengthp=0.3u
 Xdl5 DL_5 WLGO VDD VSS fb_ctrl_inv wn=0.2u wp=0.4u lengthn=0.3u lengthp=0.3u
 
-* replica detector and done latch
-* Skewed high (wide PMOS), but RBL falls faster than the detector switches: its output passes
-* mid-rail only once RBL is 0.8 to 0.9 V down, so the bitlines are near full swing at SAE.
-Xdet RBL DET VDD VSS fb_ctrl_inv wn=0.3u wp=1.2u
+* done latch, set by the replica detector in the replica column's slice
 * cleared by CYC low, never by CLK directly, so WLEN cannot glitch at the falling edge
 Xdn0 CYCB DONEB DONE VDD VSS fb_ctrl_nor2
 Xdn1 DET DONE DONEB VDD VSS fb_ctrl_nor2
@@ -131,9 +128,12 @@ Xsa0 DONEB WEQ SAER VDD VSS fb_ctrl_nor2 wn=0.4u wp=0.8u
 Xsa1 SAER SAEB VDD VSS fb_ctrl_inv wn=0.8u wp=1.6u
 Xsa2 SAEB SAE VDD VSS fb_ctrl_inv wn=2u wp=4u
 
-* sense-amplifier isolation: off with SAE in a read, off for the whole of a write
-* Taken from SAEB, the same stage as SAE, so the bitlines are cut off before the tail turns on.
-Xiso SAEB WEQB ISO VDD VSS fb_ctrl_nand2 wn=1u wp=3u
+* sense-amplifier isolation: ISO = DONE + WEQ.CYC
+* Taken from DONEB, two stages ahead of SAE, so ISO is high before the tail turns on at every
+* corner. It falls with CYC, so the latch nodes sit on the precharged bitlines while CLK is low
+* and never float through a long idle after a write.
+Xiw WEQ CYC WCB VDD VSS fb_ctrl_nand2
+Xiso DONEB WCB ISO VDD VSS fb_ctrl_nand2 wn=1u wp=3u
 
 * precharge restart: after done, after the far end of RWL is low, and in a read after SAE is up
 Xrw RWL RWLL VDD VSS fb_ctrl_inv
@@ -148,7 +148,7 @@ Xpc1 PCB PCHB VDD VSS fb_ctrl_inv wn=2u wp=4u
 + CLK CE WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7
 + D6 D5 D4 D3 D2 D1 D0 AL3 AL2 AL1 AL0 DL15 DL14 DL13 DL12 DL11
 + DL10 DL9 DL8 DL7 DL6 DL5 DL4 DL3 DL2 DL1 DL0 WLEN WEN PCHB SAE ISO
-+ RBL RWL SQ15 SQB15 SQ14 SQB14 SQ13 SQB13 SQ12 SQB12 SQ11 SQB11 SQ10 SQB10 SQ9 SQB9 SQ8
++ DET RWL SQ15 SQB15 SQ14 SQB14 SQ13 SQB13 SQ12 SQB12 SQ11 SQB11 SQ10 SQB10 SQ9 SQB9 SQ8
 + SQB8 SQ7 SQB7 SQ6 SQB6 SQ5 SQB5 SQ4 SQB4 SQ3 SQB3 SQ2 SQB2 SQ1 SQB1 SQ0
 + SQB0 Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1
 + Q0 VDD VSS
@@ -173,7 +173,7 @@ Xgckd CEWE CLKI CLKB GCKD WEL WELAT VDD VSS fb_ctrl_icg wn=1.5u wp=3u
 Xwe WELAT CYC WEQ VDD VSS fb_ctrl_dff
 
 * self-timed cycle
-Xtim CYC WEQ RBL RWL WLEN WEN SAE ISO PCHB VDD VSS fb_ctrl_timing
+Xtim CYC WEQ DET RWL WLEN WEN SAE ISO PCHB VDD VSS fb_ctrl_timing
 
 * address flops, clocked only in active cycles
 Xia0 A0 AI0 VDD VSS fb_ctrl_ibuf

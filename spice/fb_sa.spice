@@ -2,8 +2,9 @@
 .subckt fb_sa BL BLB SAE ISO Q QB VDD VSS
 
 * isolation, off while ISO is high
-* ISO rises with SAE in a read and stays high through a write, so the driven bitline never
-* reaches the latch nodes and both outputs stay low in writes.
+* ISO rises ahead of SAE in a read and stays high through a write cycle, so the driven bitline
+* never reaches the latch nodes and both outputs stay low in writes. It falls while CLK is low,
+* so the latch nodes rest on the precharged bitlines between accesses.
 XISO0 BL  ISO SBL  VDD sg13_lv_pmos w=0.5u l=0.13u
 XISO1 BLB ISO SBLB VDD sg13_lv_pmos w=0.5u l=0.13u
 

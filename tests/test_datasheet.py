@@ -106,11 +106,16 @@ def test_inverse_page_fails_where_no_run_was_made(tmp_path):
 
 def test_energy_netlist_puts_every_block_on_its_own_supply():
     top = "\n".join(gen_energy.top_energy((ROOT / "spice" / "flare_bank.spice").read_text()))
+    core = "\n".join(gen_energy.core_energy((ROOT / "spice" / "fb_core.spice").read_text()))
     ctrl = "\n".join(gen_energy.ctrl_energy((ROOT / "spice" / "fb_ctrl.spice").read_text()))
-    body = top.split("\n")[1:-1]
-    assert not any(" VDD " in f" {line} " for line in body)
+    for text in (top, core):
+        assert not any(" VDD " in f" {line} " for line in text.split("\n")[1:-1])
     assert " VDDC VDDI VSS fb_ctrl_energy" in top
-    assert "Xdec " in top and [l for l in body if l.startswith("Xdec ")][0].split()[-3:] == ["VDDR", "VSS", "fb_rowdec"]
+    assert " VDDA VDDR VSS fb_core_energy" in top
+    core_body = core.split("\n")[1:-1]
+    assert [l for l in core_body if l.startswith("Xdec ")][0].split()[-3:] == ["VDDR", "VSS", "fb_rowdec"]
+    slices = [l for l in core_body if l.startswith(("Xcol", "Xrep", "Xarr"))]
+    assert len(slices) == 18 and all(" VDDA VSS " in f"{l} " for l in slices)
     receivers = [l for l in ctrl.split("\n") if l.split()[:1] and l.split()[0] in gen_energy.RECEIVERS]
     assert len(receivers) == 24 and all(" VDDI VSS " in l for l in receivers)
     # the rest of fb_ctrl stays on VDD
@@ -118,10 +123,10 @@ def test_energy_netlist_puts_every_block_on_its_own_supply():
 
 
 def test_energy_netlist_fails_on_an_instance_of_no_block():
-    text = (ROOT / "spice" / "flare_bank.spice").read_text().replace(
-        "Xpre0 ", "Xextra BL0 BLB0 PCHB VDD fb_precharge\nXpre0 ", 1)
+    text = (ROOT / "spice" / "fb_core.spice").read_text().replace(
+        "Xcol0 ", "Xextra BL0 BLB0 PCHB VDD fb_precharge\nXcol0 ", 1)
     with pytest.raises(ValueError):
-        gen_energy.top_energy(text)
+        gen_energy.core_energy(text)
 
 
 # inverse pattern deck
@@ -132,8 +137,8 @@ def test_inverse_deck_presets_the_checkerboard_and_writes_its_inverse():
     assert gen_decks.inverse_checkerboard(1) == 0xAAAA
     text = (ROOT / "benches" / "inverse.sp").read_text()
     # word 0 holds the checkerboard 0xAAAA before the writes: bit 1 high, bit 0 low
-    assert ".ic v(xdut.xarr.xr0c1_q)={vdd} v(xdut.xarr.xr0c1_qb)=0" in text
-    assert ".ic v(xdut.xarr.xr0c0_q)=0 v(xdut.xarr.xr0c0_qb)={vdd}" in text
+    assert ".ic v(xdut.xcore.xarr.xr0c1_q)={vdd} v(xdut.xcore.xarr.xr0c1_qb)=0" in text
+    assert ".ic v(xdut.xcore.xarr.xr0c0_q)=0 v(xdut.xcore.xarr.xr0c0_qb)={vdd}" in text
     # and reads back 0x5555 from word 0, 0xAAAA from word 1
     assert "meas tran q0_c17 find v(q0)" in text
     assert "let bits_correct = bits_correct + (q0_c17 gt vhalf)" in text

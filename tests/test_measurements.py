@@ -143,12 +143,11 @@ def setup_hold_deck(rise, fall, skew, delay1, delay2, steps=8, data="q", ends=No
     lines = ["setup and hold search",
              f".include {CASES / 'standin_flop.sp'}",
              f".include {CASES / 'standin_gate.sp'}",
+             f".include {CASES / 'delay_line.sp'}",
              f"VDD vdd 0 {VDD}",
              "VCK clk 0 PWL(" + " ".join(clock) + ")",
              "VD sd 0 PWL(0 0)",
-             "Bd sdb 0 V=v(sd)",
-             f"Td sdb 0 d 0 z0=50 td={PIN_DELAY}p rel=100 abs=100",
-             "Rd d 0 50",
+             f"Xd sd d delay_line vdd={VDD} td={PIN_DELAY}p",
              "VEN en 0 PWL(0 0)",
              f"Xf d clk q standin_flop rise={rise}p fall={fall}p skew={skew}p",
              f"Xg1 en clk g1 standin_gate delay={delay1}p",
@@ -156,9 +155,10 @@ def setup_hold_deck(rise, fall, skew, delay1, delay2, steps=8, data="q", ends=No
              "Vdead qdead 0 0",
              f"VPA pa 0 {stored[0]}",
              f"VPB pb 0 {stored[1]}",
-             # A 20 GHz sine on an RC keeps the time steps at a few ps, so the stand-ins sample on
-             # time; the TMAX of the bench's transient is 0.5 ns.
-             "VFS fs 0 SIN(0 1 20G)",
+             # A 100 GHz sine on an RC keeps the time steps near 1 ps, so the stand-ins sample on
+             # time and their RC delay lines keep their delays to within 1 ps; the TMAX of the
+             # bench's transient is 0.5 ns.
+             "VFS fs 0 SIN(0 1 100G)",
              "RFS fs fc 1k",
              "CFS fc 0 1f",
              ".option method=gear"]

@@ -184,16 +184,15 @@ def test_sample_log_with_a_sample_missing_fails(tmp_path):
 # ---------------------------------------------------------------- measurement lines in the decks
 
 TRIP_DECK = """trip split case
-* a stand-in for the timing core, whose detector output is an inner node
-.subckt stub out
-Vdet det 0 PWL(0 0 1n 0 1.1n 1.2)
-Rout out det 1k
-.ends stub
-Xtim out stub
+* a stand-in for the core, whose bitlines are inner nodes; DET is the core's port
+.subckt stub
 Vbl15 bl15 0 PWL(0 1.2 1.05n {bl15} 2n {bl15})
 Vblb15 blb15 0 PWL(0 1.2 1.05n {blb15} 2n {blb15})
 Vbl14 bl14 0 PWL(0 1.2 1.05n {bl14} 2n {bl14})
 Vblb14 blb14 0 PWL(0 1.2 1.05n {blb14} 2n {blb14})
+.ends stub
+Xcore stub
+Vdet det 0 PWL(0 0 1n 0 1.1n 1.2)
 .control
 tran 5p 2n
 let vhalf = 0.6
@@ -229,17 +228,19 @@ def test_trip_split_without_a_trip_prints_nothing(tmp_path):
         fbm.read_figures(tmp_path / "trip.log", ["model_trip_split_mv"])
 
 
-def test_chain_measures_trip_and_sae(tmp_path):
-    # DET passes VDD/2 at 1.05 ns and SAE at 1.35 ns
+def test_chain_measures_trip_isolation_and_sae(tmp_path):
+    # DET passes VDD/2 at 1.05 ns, ISO passes VDD - 0.4 V at 1.2 ns and SAE VDD/2 at 1.35 ns
     _, _, control = run_model.fill("chain.sp", RBL_PWL="0 1.2", RWL_PWL="0 0", STOP="2n")
     deck = "\n".join(["chain measure case", "Vdd vdd 0 1.2",
-                      ".subckt stub out", "Vdet det 0 PWL(0 0 1n 0 1.1n 1.2)", "Rout out det 1k",
-                      ".ends stub", "Xtim out stub", "Vsae sae 0 PWL(0 0 1.3n 0 1.4n 1.2)",
+                      "Vdet det 0 PWL(0 0 1n 0 1.1n 1.2)",
+                      "Viso iso 0 PWL(0 0 1.1n 0 1.25n 1.2)",
+                      "Vsae sae 0 PWL(0 0 1.3n 0 1.4n 1.2)",
                       ".control", *control, ".endc", ".end"])
     result = ngspice(tmp_path, deck)
     (tmp_path / "chain.log").write_text(result.stdout)
-    figures = fbm.read_figures(tmp_path / "chain.log", ["t_det", "t_sae"])
+    figures = fbm.read_figures(tmp_path / "chain.log", ["t_det", "t_sae", "t_iso"])
     assert figures["t_det"] == pytest.approx(1.05e-9, rel=1e-4)
+    assert figures["t_iso"] == pytest.approx(1.2e-9, rel=1e-4)
     assert figures["t_sae"] == pytest.approx(1.35e-9, rel=1e-4)
 
 

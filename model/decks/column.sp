@@ -8,24 +8,20 @@ FLARE-BANK model: wordline rise and bitline charge curves on the extracted array
 VDD VDD 0 {vdd}
 VBLH BLH 0 {vdd}
 
-* timing core on RBL and RWL: its detector and RWL inverter are part of their loads
+* timing core on RWL, whose inverter is part of its load; the detector is in the replica slice
 VCY CYS 0 PULSE(0 {vdd} 50p 50p 50p 40n 80n)
 XCY CYC CYS VDD 0 sg13g2_buf_4
-Xtim CYC 0 RBL RWL TWLEN TWEN TSAE TISO TPCHB VDD 0 fb_ctrl_timing
+Xtim CYC 0 DET RWL TWLEN TWEN TSAE TISO TPCHB VDD 0 fb_ctrl_timing
 
 @WORDLINES@
 Xcut WL0 RWL BL15 BLB15 RBL BLH VDD 0 fb_array_cut
 
-* column 15 and replica periphery: precharge released, write drivers off, sense amplifiers
-* open to their bitlines (ISO and SAE low), as before sense enable in a read
+* column 15's slice and the replica slice: precharge released, write drivers off, sense
+* amplifiers open to their bitlines (ISO and SAE low), as before sense enable in a read
 VPS PCS 0 PULSE(0 {vdd} 50p 50p 50p 40n 80n)
 XPB PCHB PCS VDD 0 sg13g2_buf_2
-Xpre BL15 BLB15 PCHB VDD fb_precharge
-Xwd BL15 BLB15 0 0 VDD 0 fb_wdrv
-Xsa BL15 BLB15 0 0 SQ SQB VDD 0 fb_sa
-Xpre_r RBL VDD PCHB VDD fb_precharge
-Xwd_r RBL VDD 0 0 VDD 0 fb_wdrv
-Xsa_r RBL VDD 0 0 RSQ RSQB VDD 0 fb_sa
+Xcol BL15 BLB15 PCHB 0 0 0 0 SQ SQB VDD 0 fb_column
+Xrep RBL PCHB DET VDD 0 fb_column_replica
 
 * BL15 and RBL held while the wordlines pulse, then pulled down in turn, each along its
 * predicted discharge; BLB15 floats after precharge and shows the sense amplifier's coupling
