@@ -245,11 +245,12 @@ class Waveform:
 STEP = 1e-12
 
 
-def discharge(charge_curve, current, gate, start, stop, step=STEP, floor=0.0):
+def discharge(charge_curve, current, gate, start, stop, step=STEP, floor=0.0, start_charge=0.0):
     """Voltage of a line that a cell current pulls down from its precharge level:
     dq/dt = I(V_gate(t), V(q)), fourth-order Runge-Kutta at a fixed step. current takes the
     gate and the line voltage; gate is a Waveform, or None for a gate that does not move.
-    Once the line is below floor it is held, which saves the steps of a finished discharge."""
+    Once the line is below floor it is held, which saves the steps of a finished discharge.
+    start_charge is the charge already taken at start (0: the line starts at its precharge level)."""
     count = int(round((stop - start) / step))
     if count < 1:
         raise BlockRunError("the integration window is empty")
@@ -261,7 +262,7 @@ def discharge(charge_curve, current, gate, start, stop, step=STEP, floor=0.0):
     curve_volts = charge_curve.volts
     last = float(curve_charge[-1])
     charge = np.empty(count + 1)
-    charge[0] = q = 0.0
+    charge[0] = q = float(start_charge)
 
     def rate(k, q):
         return current(gates[k], float(np.interp(q, curve_charge, curve_volts)))
@@ -314,10 +315,11 @@ def _before(time, moment):
     return earlier[-1] if len(earlier) else moment
 
 
-def load_column(path, vdd, bitline_start, replica_start, wordlines=None):
+def load_column(path, vdd, bitline_start, replica_start, wordlines=None, isolated_start=None):
     """Wordline and replica wordline rise (before bitline_start, unless given), the bitline's
-    charge curve and the high bitline's droop (from bitline_start), and the replica bitline's
-    charge curve (from replica_start), from the column run's file."""
+    charge curve and the high bitline's droop (from bitline_start), the replica bitline's
+    charge curve (from replica_start), and the bitline's charge curve with the sense amplifier
+    cut off (from isolated_start; None if not given), from the column run's file."""
     table = read_table(path, COLUMN_COLUMNS)
     time = table[:, 0]
     if wordlines is None:
@@ -328,10 +330,15 @@ def load_column(path, vdd, bitline_start, replica_start, wordlines=None):
     ramp = (time >= _before(time, bitline_start)) & (time <= replica_start)
     bitline = ChargeCurve.from_ramp(time[ramp], table[ramp, 3], table[ramp, 4], f"{path}: BL15")
     droop = Droop.from_ramp(table[ramp, 3], table[ramp, 5])
-    ramp = time >= _before(time, replica_start)
+    ramp = (time >= _before(time, replica_start)) & (time <= (isolated_start or time[-1]))
     replica_line = ChargeCurve.from_ramp(time[ramp], table[ramp, 6], table[ramp, 7],
                                          f"{path}: RBL")
-    return wordlines, bitline, droop, replica_line
+    isolated = None
+    if isolated_start is not None:
+        ramp = time >= _before(time, isolated_start)
+        isolated = ChargeCurve.from_ramp(time[ramp], table[ramp, 3], table[ramp, 4],
+                                         f"{path}: BL15 isolated")
+    return wordlines, bitline, droop, replica_line, isolated
 
 
 # ---------------------------------------------------------------- read path
@@ -341,12 +348,14 @@ class ReadPath:
 
     The low bitline: dq/dt = I_cell(V_WL(t) - shift, V), with V from the bitline's charge curve.
     The high bitline: its own charge curve under the leakage of the fifteen unselected cells,
-    less the droop that the falling bitline pulls through the sense amplifier until ISO cuts
-    the sense amplifier off (isolation, the time ISO reaches VDD - 0.4 V; None: never).
+    less the droop that the falling bitline pulls through the sense amplifier until ISO starts
+    to cut the sense amplifier off (isolation, the time ISO passes a tenth of VDD; None: never).
+    Past that point the droop no longer grows: in the split bench it even falls back a little,
+    as ISO's rise couples into the high bitline.
     The replica bitline: dq/dt = k I_rep(V_RWL(t), V), with its own charge curve."""
 
     def __init__(self, cell, replica, leakage, bitline, replica_line, droop, wordline,
-                 replica_wordline, gate_shift=0.0, isolation=None):
+                 replica_wordline, gate_shift=0.0, isolation=None, isolated=None):
         self.cell = cell
         self.replica = replica
         self.leakage = leakage
@@ -357,11 +366,23 @@ class ReadPath:
         self.replica_wordline = replica_wordline
         self.gate_shift = gate_shift
         self.isolation = isolation
+        self.isolated = isolated
 
     def low_bitline(self, start, stop, floor=0.0):
+        """From the isolation time on (when given, with the isolated charge curve) the line
+        goes on from the voltage it had reached, on the curve without the sense amplifier."""
         shift = self.gate_shift
-        return discharge(self.bitline, lambda gate, volts: self.cell(gate - shift, volts),
-                         self.wordline, start, stop, floor=floor)
+
+        def current(gate, volts):
+            return self.cell(gate - shift, volts)
+
+        if self.isolation is None or self.isolated is None or not start < self.isolation < stop:
+            return discharge(self.bitline, current, self.wordline, start, stop, floor=floor)
+        before = discharge(self.bitline, current, self.wordline, start, self.isolation)
+        after = discharge(self.isolated, current, self.wordline, before.time[-1], stop,
+                          floor=floor, start_charge=self.isolated.charge_at(before.volts[-1]))
+        return Waveform(np.concatenate([before.time, after.time[1:]]),
+                        np.concatenate([before.volts, after.volts[1:]]))
 
     def high_bitline(self, low):
         leak = discharge(self.bitline, lambda gate, volts: self.leakage(volts), None,

@@ -43,6 +43,10 @@ FIRST_GUESS_CAP = 20e-15
 # the model's time window from the start of the wordline pulse, ns
 WINDOW = 3.0
 
+# in the column run, ISO rises this long after BL15 is back at its start, and the ramp with the
+# sense amplifier cut off starts as long again after that, ns
+ISO_DELAY = 0.5
+
 # the chain run stops this long after RBL is down to a tenth of VDD
 CHAIN_TIME = 0.8e-9
 
@@ -320,7 +324,9 @@ class Supply:
         wordline waveforms of an earlier run, the run first pulses WL0 and RWL through the
         decoder; with them, the wordlines are held low and only the ramps run. BL15 and RBL
         start kick above VDD, where the released precharge leaves the floating BLB15 (RBL has
-        the same precharge block), so that the sense amplifier sees no split before the ramp."""
+        the same precharge block), so that the sense amplifier sees no split before the ramp.
+        After the RBL ramp BL15 returns to its start, ISO rises, and BL15 follows its ramp once
+        more, for the bitline's charge curve with the sense amplifier cut off."""
         ports, body = read_subckt(self.corner.netlist, "fb_array")
         lines, kept = cut_array(ports, body, MOVING)
         cut = self.folder / "fb_array_cut.spice"
@@ -342,25 +348,32 @@ class Supply:
         bl_time, bl_volts = bitline_fall
         rbl_start = bl_start + bl_time[-1] + GAP * 1e-9
         rbl_time, rbl_volts = replica_fall
-        stop = rbl_start + rbl_time[-1] + GAP * 1e-9
+        back = rbl_start + rbl_time[-1] + GAP * 1e-9
+        iso_start = back + ISO_DELAY * 1e-9
+        isolated_start = back + 2 * ISO_DELAY * 1e-9
+        stop = isolated_start + bl_time[-1] + GAP * 1e-9
         vdd = self.vdd
+        bl_points = np.concatenate([[bl_start - 1e-12], bl_start + bl_time,
+                                    [back, back + 50e-12, isolated_start - 1e-12],
+                                    isolated_start + bl_time])
+        bl_levels = np.concatenate([[vdd], bl_volts, [bl_volts[-1], vdd, vdd], bl_volts]) + kick
         title, body, control = fill(
             "column.sp", CUT=cut, WORDLINES="\n".join(drive),
-            BL_PWL=pwl(np.concatenate([[bl_start - 1e-12], bl_start + bl_time]),
-                       np.concatenate([[vdd + kick], bl_volts + kick]), vdd + kick),
+            BL_PWL=pwl(bl_points, bl_levels, vdd + kick),
+            ISO_PWL=f"0 0 {iso_start:.4e} 0 {iso_start + 50e-12:.4e} {vdd:g}",
             RBL_PWL=pwl(np.concatenate([[rbl_start - 1e-12], rbl_start + rbl_time]),
                         np.concatenate([[vdd + kick], rbl_volts + kick]), vdd + kick),
             IC="\n".join(split_presets(kept)), STOP=f"{stop:.4e}")
         self.run(name, title, body, control)
         result = self.folder / f"{name}.txt"
         (self.folder / "column.txt").replace(result)
-        wordlines, bitline, droop, replica_line = fbm.load_column(result, vdd, bl_start,
-                                                                  rbl_start, wordlines)
+        wordlines, bitline, droop, replica_line, isolated = fbm.load_column(
+            result, vdd, bl_start, rbl_start, wordlines, isolated_start)
         table = fbm.read_table(result, fbm.COLUMN_COLUMNS)
         before = table[table[:, 0] < bl_start][-1]
         if before[1] > 0.01 * vdd or before[2] > 0.01 * vdd:
             raise RunError(f"{name}: the wordlines are still up when the bitline ramp starts")
-        return wordlines, bitline, droop, replica_line, before[5] - vdd
+        return wordlines, bitline, droop, replica_line, isolated, before[5] - vdd
 
     def chain(self, rbl, replica_wordline):
         """Trip and SAE times; the run stops CHAIN_TIME after RBL is down to a tenth of VDD,
@@ -390,7 +403,7 @@ class Supply:
 
         wordlines, kick = None, 0.0
         for run in ("column_first", "column"):
-            wordlines, bitline, droop, replica_line, kick = self.column(
+            wordlines, bitline, droop, replica_line, isolated, kick = self.column(
                 run, bitline_fall, replica_fall, wordlines, kick)
             wordline, replica_wordline = wordlines
             path = fbm.ReadPath(cell, replica, leakage, bitline, replica_line, droop,
@@ -407,6 +420,8 @@ class Supply:
         if not self.t_wl < self.t_det < self.t_iso < self.t_sae < stop:
             raise RunError(f"{self.tag}: wordline, trip, ISO and SAE out of order or past the window")
         path.isolation = self.t_iso
+        path.isolated = isolated
+        self.isolated = isolated
         self.split, self.low = path.split(start, self.t_sae + 50e-12)
         self.cell = cell
         self.replica = replica
@@ -421,7 +436,7 @@ class Supply:
         path = fbm.ReadPath(self.cell, self.replica, self.leakage, self.bitline,
                             self.replica_line, self.droop, self.path.wordline,
                             self.path.replica_wordline, gate_shift=shift,
-                            isolation=self.t_iso)
+                            isolation=self.t_iso, isolated=self.isolated)
         split, _ = path.split(WL_START * 1e-9, self.t_sae + 1e-12)
         return split(self.t_sae)
 

@@ -23,7 +23,7 @@ def constant_path():
     cell, replica, leakage = fbm.load_sweeps(CASES / "constant_cell.txt",
                                              CASES / "constant_replica.txt",
                                              CASES / "constant_leak.txt")
-    (wordline, replica_wordline), bitline, droop, replica_line = fbm.load_column(
+    (wordline, replica_wordline), bitline, droop, replica_line, _ = fbm.load_column(
         CASES / "constant_column.txt", VDD, 1.1e-9, 2.3e-9)
     return fbm.ReadPath(cell, replica, leakage, bitline, replica_line, droop, wordline,
                         replica_wordline)
@@ -62,6 +62,19 @@ def test_constant_current_column_split_is_current_time_over_capacitance():
     assert split(t_wl + 200e-12) == pytest.approx(50e-6 * 200e-12 / 20e-15, rel=2e-3)
     assert split(t_wl + 100e-12) == pytest.approx(0.25, rel=2e-3)
     assert low(t_wl + 200e-12) == pytest.approx(VDD - 0.5, rel=2e-3)
+
+
+def test_isolated_bitline_goes_on_from_its_voltage_on_the_isolated_curve():
+    # 50 uA into 20 fF until ISO at 100 ps past the wordline's 50% point (1.2 V to 0.95 V),
+    # then into the 10 fF of the isolated curve: 5 mV/ps from there on, and the droop frozen
+    path = constant_path()
+    t_wl = path.wordline.crossing(VDD / 2)
+    volts = np.linspace(VDD, 0.0, 50)
+    path.isolated = fbm.ChargeCurve(volts, (VDD - volts) * 10e-15)
+    path.isolation = t_wl + 100e-12
+    split, low = path.split(0.2e-9, 0.8e-9)
+    assert low(t_wl + 100e-12) == pytest.approx(VDD - 0.25, rel=2e-3)
+    assert low(t_wl + 150e-12) == pytest.approx(VDD - 0.5, rel=4e-3)
 
 
 def test_constant_current_replica_interval_is_capacitance_swing_over_current():
@@ -229,11 +242,11 @@ def test_trip_split_without_a_trip_prints_nothing(tmp_path):
 
 
 def test_chain_measures_trip_isolation_and_sae(tmp_path):
-    # DET passes VDD/2 at 1.05 ns, ISO passes VDD - 0.4 V at 1.2 ns and SAE VDD/2 at 1.35 ns
+    # DET passes VDD/2 at 1.05 ns, ISO a tenth of VDD at 1.2 ns and SAE VDD/2 at 1.35 ns
     _, _, control = run_model.fill("chain.sp", RBL_PWL="0 1.2", RWL_PWL="0 0", STOP="2n")
     deck = "\n".join(["chain measure case", "Vdd vdd 0 1.2",
                       "Vdet det 0 PWL(0 0 1n 0 1.1n 1.2)",
-                      "Viso iso 0 PWL(0 0 1.1n 0 1.25n 1.2)",
+                      "Viso iso 0 PWL(0 0 1.19n 0 1.29n 1.2)",
                       "Vsae sae 0 PWL(0 0 1.3n 0 1.4n 1.2)",
                       ".control", *control, ".endc", ".end"])
     result = ngspice(tmp_path, deck)

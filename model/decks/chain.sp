@@ -41,7 +41,7 @@ tran 2p @STOP@ 0 5p
 let vhalf = v(vdd)[0] / 2
 meas tran t_det when v(det)=vhalf rise=1
 meas tran t_sae when v(sae)=vhalf rise=1
-let viso = v(vdd)[0] - 0.4
+let viso = v(vdd)[0] / 10
 meas tran t_iso when v(iso)=viso rise=1
 quit
 .endc

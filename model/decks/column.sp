@@ -17,10 +17,12 @@ Xtim CYC 0 DET RWL TWLEN TWEN TSAE TISO TPCHB VDD 0 fb_ctrl_timing
 Xcut WL0 RWL BL15 BLB15 RBL BLH VDD 0 fb_array_cut
 
 * column 15's slice and the replica slice: precharge released, write drivers off, sense
-* amplifiers open to their bitlines (ISO and SAE low), as before sense enable in a read
+* amplifiers open to their bitlines (ISO and SAE low), as before sense enable in a read; ISO
+* rises for the last ramp of BL15
 VPS PCS 0 PULSE(0 {vdd} 50p 50p 50p 40n 80n)
 XPB PCHB PCS VDD 0 sg13g2_buf_2
-Xcol BL15 BLB15 PCHB 0 0 0 0 SQ SQB VDD 0 fb_column
+Xcol BL15 BLB15 PCHB 0 0 ISOC 0 SQ SQB VDD 0 fb_column
+VISO ISOC 0 PWL(@ISO_PWL@)
 Xrep RBL PCHB DET VDD 0 fb_column_replica
 
 * BL15 and RBL held while the wordlines pulse, then pulled down in turn, each along its

@@ -19,20 +19,20 @@ every corner, the energy by block and the main curves.
  CLK CE WE A[3:0] D[15:0]
   |   |  |    |      |
 +-v---v--v----v------v-------------------------------+
-| fb_ctrl: input buffers and flops, clock gates,      |<-------- RBL (detector)
-|          done latch, WLEN, WEN, PCHB, SAE (reads),  |                 ^
-|          Q latches and drivers                      |                 |
-+---+-------------+---------+-----------+-------------+                 |
-    | AL[3:0]     | WLEN    | PCHB      | WEN, DL[15:0]                  |
-+---v-------------v--+ WL  +v-----------v-----------------------------+  |
-| fb_rowdec          |====>| fb_array (drawn): 16 x 16 fb_bitcell      |  |
-| 2+2 predecode,     |     | and fb_replica, 16 hard-wired cells, RBL -+--+
-| NAND2 + INV driver |RWL=>| fb_precharge, fb_wdrv, fb_sa x17 (RBL too)|
-+--------------------+     +-------------------+-----------------------+
-                                               | BL/BLB x16     SAE
-                                        +------v------+
-                                        | fb_sa x16   |--> SQ/SQB --> Q latch --> Q[15:0]
-                                        +-------------+
+| fb_ctrl (schematic): input buffers and flops,       |<----------- DET
+|   clock gates, done latch, WLEN, WEN, PCHB, ISO,    |               ^
+|   SAE (reads), Q latches and drivers                |               |
++---+-------------+---------+-----------+-------------+               |
+    | AL[3:0]     | WLEN    | PCHB, WEN, ISO, SAE, DL[15:0]            |
++---v-------------v--+-------v---------------------------------------+ |
+| fb_core (drawn)    |                                               | |
+| fb_rowdec    WL    | fb_array: 16 x 16 fb_bitcell, and fb_replica,  | |
+| 2+2 predecode, ===>| 16 hard-wired cells on RBL                    | |
+| NAND2 + INV   RWL  +-----------------------------------------------+ |
+| drivers, with  ===>| fb_column x 16: fb_precharge, fb_wdrv, fb_sa   | |
+| predecoders below  | fb_column_replica: RBL's periphery, detector --+-+
++--------------------+-------------------+---------------------------+
+                                         | SQ/SQB[15:0] --> Q latches --> Q[15:0]
 ```
 
 ## Results
@@ -191,11 +191,15 @@ reaches the flops and gates later than the clock. The setup and hold bench shows
 pins negative at ss 1.08 V and ff 1.32 V, each at -40 and 105 C, and the corner crossings add
 ss 1.32 V -40 C and ff 1.08 V 105 C (doc/corner_crossings.md).
 CYC turns precharge off at once and, after a delay that covers the address flops and the
-predecoder, raises WLEN, one wordline and RWL. The replica cells pull RBL down; the detector
-sets the done latch, which ends WLEN and, in a read only, raises SAE. ISO rises with SAE and
-cuts the sense amplifiers off from the bitlines, and they resolve, and their two outputs set
-or reset the Q latch. In a write ISO stays high for the whole cycle, so the driven bitline never
-reaches the latch nodes and both outputs stay low. Precharge restarts once done is set, the far end of RWL is low and, in a read, SAE is up.
+predecoder, raises WLEN, one wordline and RWL. The replica cells pull RBL down; the detector,
+in the replica column's slice, sets the done latch, which ends WLEN and, in a read only, raises
+SAE. ISO is taken from the done latch two stages ahead of SAE, so it cuts the sense amplifiers
+off from the bitlines before their tails conduct; they resolve, and their two outputs set or
+reset the Q latch. In a write ISO rises as soon as the WE flop has taken the write, and stays
+high until CLK falls, so the driven bitline never reaches the latch nodes and both outputs stay
+low. ISO is low whenever CLK is low, so the latch nodes rest on the precharged bitlines between
+accesses and cannot drift while the clock stops. Precharge restarts once done is set, the far
+end of RWL is low and, in a read, SAE is up.
 Done, SAE and CYC clear only when CLK falls, so no second access can start in one cycle and Q
 moves only in a read. The cycle latch is the CE clock gate's own latch, which holds CE through
 the high phase; since done cannot clear while CYC is high, the access cannot restart and no
@@ -205,15 +209,15 @@ separate one-shot on the clock edge is used.
 
 | path | content |
 |---|---|
-| spice/ | one block a file: fb_bitcell, fb_array, fb_replica, fb_rowdec, fb_precharge, fb_wdrv, fb_sa, fb_ctrl, and the top level flare_bank; the per-pixel configuration register fb_pixcfg and its clock generator fb_pixcfg_clk |
-| layout/ | `fb_array.py`, the klayout.db script that draws the cell and tiles the array (GDS into build/gds/), and `plot.py` for the two PNGs in doc/ |
+| spice/ | one block a file: fb_bitcell, fb_array, fb_replica, fb_rowdec, fb_precharge, fb_wdrv, fb_sa, the column slices fb_column and fb_column_replica, the drawn core fb_core, fb_ctrl, and the top level flare_bank; the per-pixel configuration register fb_pixcfg and its clock generator fb_pixcfg_clk |
+| layout/ | klayout.db scripts (GDS into build/gds/): `fb_array.py` draws the cell and tiles the array, `fb_rowdec.py` the row decoder, `fb_column.py` the sense amplifier and the two column slices, `fb_core.py` assembles the core by abutment; `plot.py` writes the layout PNGs in doc/ |
 | benches/ | ngspice testbenches; the decks that hold the array are written by `benches/gen_decks.py` (the energy deck by `gen_energy.py`, the register's decks by `gen_pixcfg.py` and `gen_pixcfg_standby.py`), their starting operating points (`*_op.txt`) by `benches/gen_op.py`; `crossings.py` runs the corner crossings; `cosim/` holds the pattern bench's logic and `ctrl/` the controller's cocotb bench and reset test |
 | tools/ | `margin.py`, the butterfly-curve margin extractor used by the SNM bench; `hit_table.py` for the main job's table; `datasheet_tables.py` and `datasheet_plots.py` for doc/datasheet.md |
 | rtl/ | `fb_fifo_ctrl.sv`, the pointer controller |
 | flow/ | the controller through the stock OpenROAD flow: `run_flow.py`, `config.mk`, `constraint.sdc`, `corner_timing.tcl` |
 | model/ | the yield model (`flare_bank_model.py`), its signoff command (`run_model.py`) with its decks, and `tails.py` for `make tails` |
 | tests/ | pytest tests; `tests/cases/` holds the inputs the project writes |
-| signoff/ | `flare_bank.toml` (the macro: benches, cells, own rows, the two circuit faults and the logic fault), `flare_bank_array.toml` (the drawn array: DRC, LVS, array standby, the layout fault), the locked limits, and `pending` |
+| signoff/ | `flare_bank.toml` (the macro: benches, cells, own rows, the circuit, register and logic faults), `flare_bank_array.toml` (the drawn array: DRC, LVS, array standby, the layout fault), `flare_bank_core.toml` (the assembled core and each drawn leaf: DRC, LVS, core standby, area), the locked limits, and `pending` |
 | tests/faults/ | the planted faults, each a patch whose first lines say it is a deliberate test bug |
 | doc/ | datasheet (with its plots in doc/plots/), error budget, design review findings, design failures, corner crossings, margin tails, inverse pattern, layout pictures |
 
@@ -241,6 +245,39 @@ The GDS is built into build/gds/ by `make gds` and never committed.
 ![cell](doc/fb_bitcell.png)
 
 ![array](doc/fb_array.png)
+
+### The core
+
+fb_core holds everything but the control: the array, the row decoder on its left and a column
+slice under each column and under the replica column. `layout/fb_core.py` only places the
+leaves and labels the core's ports on their pins; every wire between leaves is made by
+abutment. The array's bitlines, VDD tracks and VSS edges run in Metal2 down through its lower
+tap row to its edge, where the slices pick them up.
+
+| leaf | size (um) | drawn as |
+|---|---|---|
+| fb_array | 76.15 x 26.14 | cells in mirror, replica column at the far end, tap rows above and below |
+| fb_rowdec | 12.0 wide, over the rows and 18 um down beside the slices | the NAND2 and driver of two rows in each 2.76 um slot; the replica row, the predecoders and the address inverters below; the 24 gates that load RWL like a wordline in the lower tap-row band |
+| fb_column | 4.40 x 15.56 | write driver, precharge and data inverter, then fb_sa; WEN, PCHB, ISO and SAE cross it in Metal3, so abutted slices form the lines; D, SQ and SQB leave at the bottom edge |
+| fb_column_replica | 4.40 x 15.56 | the same devices on RBL with WEN, D, ISO and SAE low, the RBL-side write-driver device on VSS instead of RBL, and the RBL detector |
+| fb_sa | 4.40 x 10.80 | each NMOS of the latch pair as two 2 um fingers in a common-centroid ABBA arrangement with the tail row between the halves and dummy gates on field oxide at the row ends; the PMOS pair and the isolation devices mirrored about the slice's centre line, BL and BLB wired alike |
+
+The slices are mirrored like the cells. The replica slice sits 0.10 um past column 15, as the
+replica column does, and reaches back over the gap with PCHB and its rails. The dummy gates of
+the sense amplifier stand on field oxide: drawn as shorted transistors, they gave the two latch
+nodes unequal diffusion in the extraction and a systematic offset of -4.4 mV.
+
+The detector's gate hangs on RBL, which no bitline has, so the replica slice connects the
+RBL-side device of its (always off) write driver to VSS instead. With that, the budget bench
+gives C_RBL 3.7% above C_BL at tt (30.3 fF), inside the 5% that replica timing allows.
+
+The core is 3,890.7 um2 against a target of 4,000 um2. It passes the kit's DRC and matches
+spice/fb_core.spice in LVS (2,184 devices, 61 ports), and so does each leaf on its own
+(signoff/flare_bank_core.toml). The macro's benches simulate the extracted leaves, joined by
+spice/fb_core.spice, because a flat core would hide the bitlines and wordlines that the model
+and the budget bench drive; the core's standby runs on its flat extraction.
+
+![core](doc/fb_core.png)
 
 ## Testbenches
 

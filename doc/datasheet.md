@@ -58,7 +58,9 @@ may change before the edge.
 | hold at the pins (positive: input must stay after CLK) | at most 0 ns | -0.158 ns | ff, 1.32 V, -40 C | schematic |
 | access, CLK to the slowest Q bit, at 1.08 V | at most 5 ns | 2.75 ns | ss, 1.08 V, 105 C | extracted array |
 
-The hold at the pins is negative at every corner, so the controller's flops, which launch on
+The hold at the pins is negative at every corner that the setup and hold bench runs (ss,
+1.08 V and ff, 1.32 V, each at -40 and 105 C) and at the two crossings of doc/corner_crossings.md;
+tt and fs are not run. So the controller's flops, which launch on
 the same edge with a clock-to-Q of about 0.13 ns at ff, 1.32 V, -40 C, can never give the macro
 the next cycle's address. The setup, hold and access figures are those of the run named at the
 figure tables below.
@@ -274,8 +276,10 @@ plots` adds.
 
 ![butterfly](plots/butterfly_fs_105C.png)
 
-The 50 mismatch samples of the read SNM at fs, 1.08 V, 105 C, the corner of the smallest mean
-SNM, from the model's run at that corner (schematic cell).
+The 50 mismatch samples of the read SNM at fs, 1.08 V, 105 C, from the model's run at that
+corner (schematic cell). The model draws its read SNM samples at fs, 105 C, where the
+architecture places the worst read SNM; the smallest mean of the figure table is at ff, 1.08 V,
+105 C, about 1.5 mV below fs.
 
 ### Margin distributions
 

@@ -55,13 +55,16 @@ The coupling share was added after the first cut. While SAE is low the isolation
 connect both bitlines to the latch, and the latch pair's NMOS (4 x 0.4 um, on with its gate
 high) couples the high side through its channel to the falling side and the tail node. The high
 bitline then follows the low one by 6 to 9% of its swing. It is a loss of gain, not an offset,
-so it scales with the split: at the budget's 180 mV it would take 11 to 15 mV. Nothing is added
-while SAE rises. ISO, which turns the isolation devices off, is a NAND of SAEB, the stage
-before SAE, and WEQB, so in a read it rises with SAE and the bitlines are cut off before the tail turns on, and the high bitline recovers 17 mV
-at ss and 25 mV at ff during SAE's rise (`droop_during_sae_mv` of -16.8 and -25.0 mV, nominal
-split runs of `make budget` on commit 810af84 at ss_1v08_m40C and ff_1v32_105C). An earlier version of the bench printed 0 here at
-every corner because its measure read a stored value instead of the node (see the design
-failures). The split bench prints the droop at SAE, the share and the droop during SAE's rise.
+so it scales with the split: at the budget's 180 mV it would take 11 to 15 mV. ISO, which turns
+the isolation devices off, is taken from the done latch two stages ahead of SAE (ISO = DONE +
+WEQ.CYC), so in a read the bitlines are cut off before the tail turns on, and the droop stops
+growing once ISO starts to rise; ISO's own rise then couples the high bitline back up by a few
+tens of millivolts. Before the core was drawn ISO was a NAND of SAEB and WEQB, at the same
+stage as SAE, and SAE passed 0.4 V 24 to 36 ps before ISO was up (design review L1). An
+earlier version of the bench printed 0 for the droop during SAE's rise at every corner because
+its measure read a stored value instead of the node (see the design failures). The split bench
+prints the droop at SAE, the share and the droop during SAE's rise, ISO's margin above
+VDD - 0.4 V when SAE passes 0.3 V, and the latch-node split when ISO reaches VDD - 0.4 V.
 
 ## Wordline resistance
 
