@@ -648,6 +648,17 @@ print t_iso_to_sae_ps
 """.strip().split("\n")
 
 
+def split_measures():
+    """SPLIT_MEASURES with the latch nodes of the two far columns filled in."""
+    latches = {f"@{side.upper()}{c}@": latch_node(c, side) for c in (14, 15) for side in ("sbl", "sblb")}
+    out = []
+    for line in SPLIT_MEASURES:
+        for mark, node in latches.items():
+            line = line.replace(mark, node)
+        out.append(line)
+    return out
+
+
 def split():
     """Read path on the core: columns 15 (reads 0) and 14 (reads 1) against 15 cells of the opposite
     data, every column slice on WL0, SAE, ISO, WEN and PCHB, the replica column and its slice."""
@@ -714,11 +725,7 @@ def split():
             "meas tran vhigh find v(CYC) at=3.3n",
             "let vhalf = vhigh / 2"]
     out += preset_check(preset, 0.25, "xcore.xarr")
-    latches = {f"@{side.upper()}{c}@": latch_node(c, side) for c in (14, 15) for side in ("sbl", "sblb")}
-    for line in SPLIT_MEASURES:
-        for mark, node in latches.items():
-            line = line.replace(mark, node)
-        out.append(line)
+    out += split_measures()
     out += [".endc", ".end", ""]
     (HERE / "split.sp").write_text("\n".join(out))
 

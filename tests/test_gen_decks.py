@@ -66,7 +66,7 @@ def test_pattern_presets_the_inverse_of_what_it_writes(tmp_path, monkeypatch):
     monkeypatch.setattr(gen_decks, "HERE", tmp_path)
     gen_decks.pattern(gen_decks.checkerboard, "test", "pattern")
     text = (tmp_path / "pattern.sp").read_text()
-    presets = dict(re.findall(r"\.ic v\(xdut\.xarr\.(xr\d+c\d+)_q\)=(\S+)", text))
+    presets = dict(re.findall(r"\.ic v\(xdut\.xcore\.xarr\.(xr\d+c\d+)_q\)=(\S+)", text))
     assert len(presets) == 256
     for word in range(16):
         for bit in range(16):

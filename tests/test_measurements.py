@@ -345,33 +345,49 @@ def test_pattern_deck_uses_the_signed_drop(tmp_path, monkeypatch):
 
 # split: the smaller of the two reads at SAE
 
-def split_deck(read0, read1, sae=True, sq14=VDD, dip15=0.0, dip14=0.0):
+def split_deck(read0, read1, sae=True, sq14=VDD, dip15=0.0, dip14=0.0, iso_at=1.8, latch=(0.3, 0.25)):
     """SAE passes VDD/10 at 1.92 ns and VDD/2 at 2.0 ns; column 15 reads 0 (BL15 low) and column 14
-    reads 1 (BLB14 low). A dip lowers a high bitline further between 1.95 and 2.0 ns, during SAE's rise."""
+    reads 1 (BLB14 low). A dip lowers a high bitline further between 1.95 and 2.0 ns, during SAE's rise.
+    ISO rises in 0.1 ns from iso_at (ns); the latch nodes of columns 15 and 14 split by latch (V)
+    from 1.6 ns on."""
     def bitline(level, dip=0.0):
         return [(0, VDD), (0.6, VDD), (1.6, level), (1.95, level), (2.0, level - dip)]
     low15, low14 = VDD - 0.1 - read0, VDD - 0.05 - read1
-    det = ".subckt timing_nodes vdd\n" + pwl("DET", "det", step(1.0, 0, VDD)) + "\n.ends timing_nodes"
-    return ["split measurement",
-            f"VDD vdd 0 {VDD}",
-            pwl("CYC", "cyc", step(0.3, 0, VDD)),
+    core = [".subckt core_nodes",
             pwl("WL0", "wl0", step(0.5, 0, VDD)),
-            pwl("RWL", "rwl", step(0.52, 0, VDD)),
             pwl("RBL", "rbl", [(0, VDD), (0.55, VDD), (1.0, 0.3)]),
-            pwl("SAE", "sae", step(2.0, 0, VDD, 0.2) if sae else [(0, 0)]),
             pwl("BL15", "bl15", bitline(low15)),
             pwl("BLB15", "blb15", bitline(VDD - 0.1, dip15)),
             pwl("BL14", "bl14", bitline(VDD - 0.05, dip14)),
             pwl("BLB14", "blb14", bitline(low14)),
+            "Xcol15 latch_read0",
+            "Xcol14 latch_read1",
+            ".ends core_nodes"]
+    slices = [".subckt latch_read0",
+              pwl("SBL", "xsa_sbl", [(0, VDD), (1.0, VDD), (1.6, VDD - latch[0])]),
+              f"VSBLB xsa_sblb 0 {VDD}",
+              ".ends latch_read0",
+              ".subckt latch_read1",
+              f"VSBL xsa_sbl 0 {VDD}",
+              pwl("SBLB", "xsa_sblb", [(0, VDD), (1.0, VDD), (1.6, VDD - latch[1])]),
+              ".ends latch_read1"]
+    return ["split measurement",
+            f"VDD vdd 0 {VDD}",
+            pwl("CYC", "cyc", step(0.3, 0, VDD)),
+            pwl("RWL", "rwl", step(0.52, 0, VDD)),
+            pwl("SAE", "sae", step(2.0, 0, VDD, 0.2) if sae else [(0, 0)]),
+            pwl("ISO", "iso", step(iso_at + 0.05, 0, VDD, 0.1)),
+            pwl("DET", "det", step(1.0, 0, VDD)),
             pwl("SQB15", "sqb15", step(2.3, 0, VDD)),
             pwl("SQ14", "sq14", step(2.3, 0, sq14)),
-            det,
-            "Xtim vdd timing_nodes",
+            *slices,
+            *core,
+            "Xcore core_nodes",
             ".control",
             "tran 5p 3.6n 0 20p",
             "meas tran vhigh find v(cyc) at=3.3n",
             "let vhalf = vhigh / 2",
-            *gen_decks.SPLIT_MEASURES,
+            *gen_decks.split_measures(),
             ".endc",
             ".end"]
 
@@ -402,6 +418,23 @@ def test_split_droop_during_sae_is_the_larger_dip(tmp_path, dip15, dip14):
 
 def test_split_counts_a_read_that_does_not_resolve(tmp_path):
     assert figures(run(tmp_path, split_deck(0.7, 0.55, sq14=0)))["sa_resolved"] == 1
+
+
+def test_split_isolation_margin_and_latch_split(tmp_path):
+    # ISO from 1.8 to 1.9 ns passes VDD - 0.4 V at 1.8667 ns, well before SAE passes 0.3 V
+    # (1.95 ns), where it is at VDD; the latch nodes split 300 and 250 mV
+    values = figures(run(tmp_path, split_deck(0.7, 0.55)))
+    assert values["iso_margin_mv"] == pytest.approx(400, abs=0.5)
+    assert values["latch_split_read0_mv"] == pytest.approx(300, abs=0.5)
+    assert values["latch_split_read1_mv"] == pytest.approx(250, abs=0.5)
+    assert values["latch_split_mv"] == pytest.approx(250, abs=0.5)
+    assert values["t_iso_to_sae_ps"] == pytest.approx(2000 - 1866.7, abs=1)
+
+
+def test_split_isolation_margin_goes_negative_when_iso_is_late(tmp_path):
+    # ISO from 1.9 to 2.0 ns is at 0.6 V when SAE passes 0.3 V at 1.95 ns
+    values = figures(run(tmp_path, split_deck(0.7, 0.55, iso_at=1.9)))
+    assert values["iso_margin_mv"] == pytest.approx(600 - 800, abs=1)
 
 
 def test_split_fails_when_sae_never_rises(tmp_path):

@@ -590,11 +590,12 @@ estimate with this run's run times put the end of the run no earlier.
 
 ## What is not built yet
 
-Every part of the specification is built, and `signoff/pending` is empty. The periphery (decoder,
-precharge, write drivers, sense amplifiers and control) is not drawn; it is simulated as
-schematics with estimated wire loads on PCHB, SAE, ISO and WEN. The wordlines are not strapped,
-and their poly resistance is counted in the error budget only. The configuration register is
-not drawn, so its area is an estimate. The controller's routed block is not taken to GDS or LVS
-(the flow's `make lvs` fails as installed), since the specification asks for routing and timing
-only. The findings of the reviews of the landed model and controller (L1 to L5) and of the plan
-for the macro drawn whole (M1 to M5) are not built yet (doc/design_review.rst).
+Every part of the specification is built, and `signoff/pending` is empty. The core (array, row
+decoder and column slices) is drawn and every bench simulates its extracted leaves; the control
+block fb_ctrl is not drawn and is simulated as a schematic, and the wires between it and the core
+carry no load (DET, the address, data and Q lines, and the line drivers' outputs up to the first
+slice). The wordlines are not strapped, and their poly resistance is counted in the error budget
+only. The read still fires at nearly full swing, so the isolation-lag share of the error budget
+(design review M1) is not built yet. The configuration register is not drawn, so its area is an
+estimate. The controller's routed block is not taken to GDS or LVS (the flow's `make lvs` fails
+as installed), since the specification asks for routing and timing only.
