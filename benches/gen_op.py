@@ -3,6 +3,7 @@
 
 Usage: python3 benches/gen_op.py split RUN_DIR    writes benches/split_op.txt
        python3 benches/gen_op.py macro RUN_DIR    writes benches/macro_op.txt
+       python3 benches/gen_op.py write_slack RUN_DIR    writes benches/write_slack_op.txt
 RUN_DIR is a folder that `signoff sim signoff/flare_bank.toml BENCH --corner tt_1v20_27C
 --samples 0` left (run.sp and cells.spice), of the split bench for split and of the pattern
 bench for macro. The script reruns its deck for 10 ps with every node saved, reads the values
@@ -27,8 +28,9 @@ HERE = pathlib.Path(__file__).resolve().parent
 KEEP = {
     "split": lambda name: not name.startswith(("n.", "xcore.xarr.")),
     "macro": lambda name: name.startswith("xdut.") and not name.startswith("xdut.xcore.xarr."),
+    "write_slack": lambda name: not name.startswith(("n.", "xr")),
 }
-SOURCE = {"split": "split", "macro": "pattern"}
+SOURCE = {"split": "split", "macro": "pattern", "write_slack": "write_slack"}
 
 
 def main():

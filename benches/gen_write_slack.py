@@ -1,6 +1,12 @@
 #!/usr/bin/env python3
 """Writes benches/write_slack.sp: a replica-timed write of one column with the real drivers."""
 import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import gen_decks  # noqa: E402
+
+OP = pathlib.Path(__file__).resolve().parent / "write_slack_op.txt"
 
 
 def measures(wordline="wl0", q="xr0c15.q", qb="xr0c15.qb", bitline="blb15", enable="wen", supply="vdd"):
@@ -144,6 +150,12 @@ def deck():
     for c in range(15):
         w(f".ic v(xr0c{c}.q)={{vdd}} v(xr0c{c}.qb)=0")
     w(".nodeset v(xq15.out)=0 v(xq15.outb)={vdd}")
+    w("")
+    w("* nodesets from benches/write_slack_op.txt (the periphery; the cells are preset by .ic)")
+    w("* With the slices extracted, 4 of 30 samples at ss, -40 C failed every operating-point")
+    w("* method without them.")
+    for line in gen_decks.nodesets(OP, skip={"xq15.out", "xq15.outb"}):
+        w(line)
     w("")
     w(".save v(VDD) v(CYC) v(WL0) v(RWL) v(RBL) v(WEN) v(PCHB) v(SAE) v(BL15) v(BLB15) v(xr0c15.q) v(xr0c15.qb)")
     w("* Every node gets 1 Tohm to ground. Without it some mismatch samples at ss, -40 C fail every")

@@ -35,7 +35,7 @@ def test_tables_take_the_worst_of_each_corner_by_the_limit():
     assert row_cells(text, "access at")[3:5] == ["2.5", "3.5"]
     # a two-sided bound keeps the value farthest from the middle of the band
     assert row_cells(text, "offset mean")[3:5] == ["1.5", "-2.5"]
-    assert row_cells(text, "access at")[-1] == "extracted array"
+    assert row_cells(text, "access at")[-1] == "extracted core"
 
 
 def test_tables_put_a_value_without_corner_in_the_first_column():

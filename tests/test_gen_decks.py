@@ -297,3 +297,12 @@ def test_both_flags_wrong_in_one_cycle_count_once(tmp_path):
 def test_checks_fail_on_a_missing_node(tmp_path):
     lines = [line for line in standin() if not line.startswith("Vr7 ")]
     assert failed(run(tmp_path, lines))
+
+
+def test_active_deck_probes_the_wordlines_inside_the_core():
+    # the wordlines are nets of fb_core, one level below the macro; a probe of a net that does
+    # not exist reads 0 V and would count no pulse at all
+    text = (pathlib.Path(__file__).resolve().parents[1] / "benches" / "active.sp").read_text()
+    for row in range(16):
+        assert f"v(xdut.xcore.wl{row})" in text
+    assert "v(xdut.wl0)" not in text

@@ -253,7 +253,7 @@ def macro_deck(nodes, tail, stop=92):
         inner.append(pwl(name, name, [(0, points[0][1])] + points))
     inner.append(".ends dut_nodes")
     return (["macro measurement", ".param vdd=1.2", f"VDD vdd 0 {VDD}", pwl("CLK", "clk", [(0, 0)] + pulse(10, 20))]
-            + inner + ["Xdut vdd dut_nodes"] + gen_decks.wordline_probes()
+            + inner + ["Xdut vdd dut_nodes"] + gen_decks.wordline_probes("xdut")
             + [".control", f"tran 20p {stop}n 0 0.5n"] + gen_decks.vhalf_lines() + tail + [".endc", ".end"])
 
 

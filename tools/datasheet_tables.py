@@ -16,11 +16,11 @@ END = "<!-- end of figures -->"
 
 # where each bench's figures come from
 SOURCES = {
-    "pattern": "extracted array", "unique": "extracted array", "access": "extracted array",
-    "standby": "extracted array", "active": "extracted array", "split": "extracted array",
-    "snm": "schematic", "wm": "schematic", "offset": "schematic", "write_slack": "schematic",
-    "setup_hold": "schematic", "model": "model", "fb_array": "layout",
-    "ctrl_bench": "RTL", "ctrl_reset": "RTL", "ctrl_flow": "routed block",
+    "pattern": "extracted core", "unique": "extracted core", "access": "extracted core",
+    "standby": "extracted core", "active": "extracted core", "split": "extracted core",
+    "snm": "schematic", "wm": "schematic", "offset": "extracted sense amplifier",
+    "write_slack": "extracted slices", "setup_hold": "extracted slices", "model": "model",
+    "fb_array": "layout", "ctrl_bench": "RTL", "ctrl_reset": "RTL", "ctrl_flow": "routed block",
     "pixcfg_chain": "schematic", "pixcfg_one": "schematic", "pixcfg_pair": "schematic",
     "pixcfg_standby": "schematic",
 }

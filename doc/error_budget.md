@@ -16,27 +16,33 @@ the timing and the split come from the extracted array with schematic periphery.
 
 | corner | I_cell (uA) | I_rep (uA) | I_leak15 (nA) | C_BL (fF) | C_RBL (fF) | V_det (mV) | t_rbl (ps) | t_drv (ps) | WL to SAE (ps) | split (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v20_27C | 74.48 | 74.48 | 0.085 | 24.02 | 24.02 | 891 | 117 | 300 | 431 | 1051 |
-| ss_1v08_m40C | 40.63 | 40.63 | 0.0005 | 23.31 | 23.31 | 890 | 208 | 472 | 697 | 979 |
-| ff_1v32_105C | 105.76 | 105.84 | 15.99 | 24.11 | 24.11 | 859 | 76 | 222 | 310 | 1054 |
-| sf_1v08_m40C | 46.00 | 46.00 | 0.001 | 24.06 | 24.06 | 808 | 162 | 372 | 547 | 925 |
-| fs_1v08_105C | 56.15 | 56.16 | 6.04 | 23.22 | 23.22 | 836 | 147 | 384 | 551 | 947 |
+| tt_1v20_27C | 74.48 | 74.48 | 0.085 | 30.27 | 31.37 | 953 | 138 | 328 | 449 | 1074 |
+| ss_1v08_m40C | 40.63 | 40.63 | 0.0005 | 29.03 | 30.09 | 937 | 243 | 528 | 734 | 992 |
+| ff_1v32_105C | 105.76 | 105.84 | 15.99 | 30.65 | 31.82 | 928 | 91 | 239 | 322 | 1097 |
+| sf_1v08_m40C | 46.00 | 46.00 | 0.001 | 30.22 | 31.33 | 857 | 187 | 420 | 584 | 929 |
+| fs_1v08_105C | 56.15 | 56.16 | 6.04 | 29.07 | 30.16 | 886 | 173 | 415 | 568 | 978 |
 
-Every column comes from `make budget` on commit 810af84, which runs the budget, split and wl_rc
-benches in one `signoff sim signoff/flare_bank.toml budget split wl_rc --corner CORNERS --samples 0`.
-Against the first cut, t_drv grew by 5 to 14 ps when ISO was split from SAE, because the SAE
-predriver now also drives the ISO gate.
+Every column comes from `make budget` on commit 83d1dbb (the circuits and layouts of the CI run
+named in the README), which runs the budget, split and wl_rc benches in one `signoff sim
+signoff/flare_bank.toml budget split wl_rc --corner CORNERS --samples 0`. Every block in these
+runs but the control is extracted from its layout. The drawn slices added about 6 fF to each
+bitline against the schematic periphery with its wire estimates (C_BL was 23.2 to 24.1 fF), and
+t_drv grew by 17 to 56 ps; the shares of the drawn SAE line, the new ISO gate and the detector's
+new place were not run apart.
 The budget bench gives the first six columns: it holds one cell or one active replica cell on a
 bitline at VDD for the currents, puts fifteen unselected cells with the opposite data on a
 bitline at VDD for the leakage, and sweeps BL15 and RBL of the extracted array, each with its
-own precharge, write driver and open sense amplifier, from VDD down 200 mV for the
-capacitances (charge over swing). The split bench gives the last five: V_det is VDD less RBL
+own column slice (precharge and write driver off, sense amplifier open) or the replica slice
+with its detector, from VDD down 200 mV for the capacitances (charge over swing). The split bench gives the last five: V_det is VDD less RBL
 when the detector output crosses VDD/2, t_rbl runs from RWL to the detector output, and t_drv
 from the detector output to SAE, all at 50% points. The split is the smaller of the two far
-columns. Extraction lowered C_BL by about 0.3 fF against the schematic's 6 fF wire estimate.
+columns.
 
-C_RBL matches C_BL within 0.001% at every corner, because RBL carries the same sixteen access
-junctions, the same precharge block, a dummy write driver and a dummy sense amplifier.
+C_RBL is 3.6 to 3.8% above C_BL at every corner, inside the 5% that the replica timing allows.
+RBL carries the same sixteen access junctions, the same precharge devices and a dummy sense
+amplifier; it also carries the detector's gate and its wire, which no bitline has, so the
+replica slice's write driver, which is always off, has its RBL-side device on VSS instead of
+RBL.
 
 ## Shares against the budget
 
@@ -46,20 +52,20 @@ junctions, the same precharge block, a dummy write driver and a dummy sense ampl
 | leakage of 15 cells, 105 C | at most 5% of the nominal split | I_leak15 / I_cell is 0.015% at ff and 0.011% at fs |
 | replica timing spread, 3 sigma | at most 20% of the nominal split | not measured apart yet; t_rbl has a sigma of 4.9 ps at ss (mean 209 ps) and 3.8 ps at sf (mean 161 ps) over the 30 split samples of each, read from the split logs of the clean-clone CI run of commit 6ded3fb |
 | cell current spread, 3 sigma | at most 35% of the nominal split | not measured apart yet; with the bitline nearly at VSS at sense enable, the split's own sigma (bl_split_mv, the smaller read) is 11 mV at ss and 25 mV at sf (same logs) |
-| sense-amplifier coupling (high bitline droop at SAE) | at most 10% of the nominal split | 6.8 to 9.0% of the low bitline's swing (72 to 104 mV at SAE, largest at ff; same `make budget` run) |
+| sense-amplifier coupling (high bitline droop at SAE) | at most 10% of the nominal split | 3.1 to 4.1% of the low bitline's swing (32 to 47 mV at SAE, largest at ff; same `make budget` run); ISO cuts the coupling off ahead of SAE |
 | far-end lag of the poly wordline | none yet | 55 to 108 mV of the 180 mV split, largest at ff (see Wordline resistance) |
-| nominal split at the worst corner | at least 180 mV | 925 mV at sf_1v08_m40C |
+| nominal split at the worst corner | at least 180 mV | 929 mV at sf_1v08_m40C (same `make budget` run) |
 | smallest split under mismatch, over offset sigma | at least 5 (about 7 planned) | 856.0 mV (sf_1v08_m40C, sample 19) over 7.15 mV, 120, on the extracted array, all 150 split samples of the same run |
 
 The coupling share was added after the first cut. While SAE is low the isolation devices
 connect both bitlines to the latch, and the latch pair's NMOS (4 x 0.4 um, on with its gate
 high) couples the high side through its channel to the falling side and the tail node. The high
-bitline then follows the low one by 6 to 9% of its swing. It is a loss of gain, not an offset,
-so it scales with the split: at the budget's 180 mV it would take 11 to 15 mV. ISO, which turns
+bitline then follows the low one by 3 to 4% of its swing at SAE. It is a loss of gain, not an offset,
+so it scales with the split: at the budget's 180 mV the shares above would take 6 to 7 mV. ISO, which turns
 the isolation devices off, is taken from the done latch two stages ahead of SAE (ISO = DONE +
 WEQ.CYC), so in a read the bitlines are cut off before the tail turns on, and the droop stops
-growing once ISO starts to rise; ISO's own rise then couples the high bitline back up by a few
-tens of millivolts. Before the core was drawn ISO was a NAND of SAEB and WEQB, at the same
+growing once ISO starts to rise; ISO's own rise then couples the high bitline back up by 18 to
+21 mV (`droop_during_sae_mv` of -17.6 to -20.5 mV in the same `make budget` run). Before the core was drawn ISO was a NAND of SAEB and WEQB, at the same
 stage as SAE, and SAE passed 0.4 V 24 to 36 ps before ISO was up (design review L1). An
 earlier version of the bench printed 0 for the droop during SAE's rise at every corner because
 its measure read a stored value instead of the node (see the design failures). The split bench
