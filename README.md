@@ -37,32 +37,38 @@ every corner, the energy by block and the main curves.
 
 ## Results
 
-fb_array is drawn (see Layout) and passes the kit's DRC and LVS; every bench that holds the
-array simulates its extracted netlist (capacitance only) with the periphery as schematics. The
-"From" column says which. The table is signoff's own `spec/table.md` from `.ci/run` on a clean
-clone of commit ca2edf3, with that column added. That run ended SIGNOFF PASS for both
-configurations: every row below is met, the goals and the four planted faults of the macro's
-configuration pass, and the array's own configuration (DRC, LVS, array standby, the layout
-fault) passes. Every part of the specification is built and `signoff/pending` is empty.
-The rows that this run shares with the run of commit d81d6c7 gave the same worst figures. The
-split and access rows leave out the wordline's poly resistance, which extraction does not see;
-the error budget counts it (Wordline lag, below).
+The core (array, row decoder and column slices) is drawn (see Layout) and passes the kit's DRC
+and LVS, as does each of its leaves. Every bench that holds part of the core simulates the
+extracted leaves (capacitance only), joined by spice/fb_core.spice; the control block fb_ctrl
+and the configuration register are schematics, which is why signoff prints "met on the
+schematic" for most rows (given here as met). The "From" column says what each row simulates.
+The table is signoff's own `spec/table.md` from `.ci/run` on a clean clone of commit c1517a3,
+with that column added. That run ended SIGNOFF PASS for all three configurations: every row
+below is met, the goals and the four planted faults of the macro's configuration pass, the
+array's own configuration (DRC, LVS, array standby 0.74 uA, the layout fault) passes, and the
+core's (DRC and LVS of the core and of each drawn leaf, core standby 1.70 uA at ff 1.32 V
+105 C, area 3,890.7 um2) passes. Every part of the specification is built and
+`signoff/pending` is empty. Against the run of commit ca2edf3 with the schematic periphery,
+the drawn slices add about 6 fF to each bitline: access at ss, 1.08 V, 105 C went from 2.75 to
+3.19 ns and active current at tt from 78.5 to 91.7 uA, both still inside their limits. The
+split and access rows leave out the wordline's poly resistance, which extraction does not
+see; the error budget counts it (Wordline lag, below).
 
 | Row | Limit | Worst | Unit | Where | Status | From |
 |---|---|---|---|---|---|---|
-| 16 checkerboard writes then 16 reads at 50 MHz, typical corner: bits read back correctly | at least 256 | 256 | bits | tt_1v20_27C | met | extracted array, schematic periphery |
-| 16 checkerboard writes then 16 reads at 50 MHz, every corner: bits read back correctly | at least 256 | 256 | bits | tt_1v20_27C | met | extracted array, schematic periphery |
-| read access, clock edge to data out, at 1.08 V and both ends of the temperature range | at most 5 | 2.7472 | ns | ss_1v08_m40C temp=105 vdd=1.08 | met | extracted array, schematic periphery |
+| 16 checkerboard writes then 16 reads at 50 MHz, typical corner: bits read back correctly | at least 256 | 256 | bits | tt_1v20_27C | met | extracted core, schematic control |
+| 16 checkerboard writes then 16 reads at 50 MHz, every corner: bits read back correctly | at least 256 | 256 | bits | tt_1v20_27C | met | extracted core, schematic control |
+| read access, clock edge to data out, at 1.08 V and both ends of the temperature range | at most 5 | 3.1864 | ns | ss_1v08_m40C temp=105 vdd=1.08 | met | extracted core, schematic control |
 | read static noise margin at 1.08 V, mean of 50 mismatch samples | at least 40 | 151.36 | mV | ff_1v32_105C vdd=1.08, mean of 50 samples | met | schematic |
 | read static noise margin at 1.08 V, sigma of 50 mismatch samples | at most 125 | 7.9227 | mV | ff_1v32_105C vdd=1.08, sigma of 50 samples | met | schematic |
 | write margin at 1.08 V (highest bitline voltage that still flips the cell), mean of 50 samples | at least 150 | 290.61 | mV | sf_1v08_m40C vdd=1.08, mean of 50 samples | met | schematic |
 | write margin at 1.08 V, sigma of 50 mismatch samples | at most 232 | 17.342 | mV | ss_1v08_m40C vdd=1.08, sigma of 50 samples | met | schematic |
-| replica-timed bitline split at sense enable, smallest over cell, replica and sense-amplifier mismatch | at least 0 | 856.03 | mV | sf_1v08_m40C sample 19 | met | extracted array, schematic periphery |
-| sense-amplifier input offset, sigma of 30 mismatch samples | at most 216 | 7.154 | mV | ff_1v32_105C, sigma of 30 samples | met | schematic |
-| standby current, clock stopped, fast corner, 1.32 V, 105 C | at most 30 | 5.0421 | uA | ff_1v32_105C | met | extracted array, schematic periphery |
-| active current at 50 MHz, alternating read and write, typical corner, 1.2 V, 27 C | at most 100 | 78.483 | uA | tt_1v20_27C | met | extracted array, schematic periphery |
-| model against transistors: bitline split at sense enable, absolute error | at most 10 | 4.7444 | % | ff_1v32_105C | met | model, from block runs on schematic cells and the extracted array |
-| model-predicted macro yield, slow corner, 1.08 V, 105 C | at least 99.9 | 100 | % | ss_1v08_m40C temp=105 | met (stretch) | model, from block runs on schematic cells and the extracted array |
+| replica-timed bitline split at sense enable, smallest over cell, replica and sense-amplifier mismatch | at least 0 | 869.82 | mV | sf_1v08_m40C sample 8 | met | extracted core, schematic timing core |
+| sense-amplifier input offset, sigma of 30 mismatch samples | at most 216 | 5.5357 | mV | ff_1v32_105C, sigma of 30 samples | met | extracted sense amplifier |
+| standby current, clock stopped, fast corner, 1.32 V, 105 C | at most 30 | 3.0642 | uA | ff_1v32_105C | met | extracted core, schematic control |
+| active current at 50 MHz, alternating read and write, typical corner, 1.2 V, 27 C | at most 100 | 91.671 | uA | tt_1v20_27C | met | extracted core, schematic control |
+| model against transistors: bitline split at sense enable, absolute error | at most 10 | 1.6606 | % | ff_1v32_105C | met | model, from block runs on the extracted leaves and schematic cells |
+| model-predicted macro yield, slow corner, 1.08 V, 105 C | at least 99.9 | 100 | % | ss_1v08_m40C temp=105 | met (stretch) | model, from block runs on the extracted leaves and schematic cells |
 | self-checking cocotb bench of the pointer controller around a functional SRAM model: failed tests | at most 0 | 0 | tests | tt_1v20_27C | met | RTL |
 | Icarus reset test of the pointer controller: outputs unknown after reset | at most 0 | 0 | outputs | tt_1v20_27C | met | RTL |
 | pointer controller after the stock OpenROAD flow: setup slack at the slow and fast corners | at least 0 | 6.6352 | ns | tt_1v20_27C | met | routed block |
@@ -70,10 +76,10 @@ the error budget counts it (Wordline lag, below).
 | pointer controller after the stock OpenROAD flow: routing violations | at most 0 | 0 | violations | tt_1v20_27C | met | routed block |
 | drawn 16x16 array with its replica column: area | no limit | 1990.6 | um2 | the bounding box of fb_array | measured (stretch) | layout |
 | pointer controller after the stock OpenROAD flow: core area | no limit | 9812.3 | um2 | tt_1v20_27C | measured (stretch) | routed block |
-| pattern bench, co-simulated controller: cycles in which full or empty differs from the sequence, of the 34 sampled | at most 0 | 0 | cycles | tt_1v20_27C | met | extracted array, schematic periphery |
-| setup at the pins, worst of CE, WE, A0 and D0 over both edges, at a 10% push-out of the captured output | at most 1 | 0.83964 | ns | ss_1v08_m40C temp=105 | met | schematic |
-| hold at the pins, worst of CE, WE, A0, D0 and a write whose WE, A0 and D0 arrive just after a read's edge; positive means the input must stay after CLK | at most 0 | -0.15844 | ns | ff_1v32_105C temp=-40 | met | schematic |
-| setup and hold bench: column 0's storage nodes at their preset level just before the first active edge, the fewest of its runs | at least 32 | 32 | nodes | ss_1v08_m40C temp=-40 | met | schematic |
+| pattern bench, co-simulated controller: cycles in which full or empty differs from the sequence, of the 34 sampled | at most 0 | 0 | cycles | tt_1v20_27C | met | extracted core, schematic control |
+| setup at the pins, worst of CE, WE, A0 and D0 over both edges, at a 10% push-out of the captured output | at most 1 | 0.83964 | ns | ss_1v08_m40C temp=105 | met | extracted slices and decoder, schematic cells and control |
+| hold at the pins, worst of CE, WE, A0, D0 and a write whose WE, A0 and D0 arrive just after a read's edge; positive means the input must stay after CLK | at most 0 | -0.15846 | ns | ff_1v32_105C temp=-40 | met | extracted slices and decoder, schematic cells and control |
+| setup and hold bench: column 0's storage nodes at their preset level just before the first active edge, the fewest of its runs | at least 32 | 32 | nodes | ss_1v08_m40C temp=-40 | met | extracted slices and decoder, schematic cells and control |
 | configuration register, four pixels at the far end of a 64-pixel column: PRBS7 bits shifted in at 20 MHz, held with the clocks stopped, and read back on SOUT at fixed clock counts | at least 32 | 32 | bits | tt_1v20_27C | met | schematic |
 | configuration register: outputs within 10% of VDD of the loaded bit from CFGEN's rise to its fall, clocks stopped | at least 32 | 32 | outputs | tt_1v20_27C | met | schematic |
 | configuration register: outputs that leave the level CFGEN low forces (MASK high, the rest low) by more than 10% of VDD while bits shift through with CFGEN low | at most 0 | 0 | outputs | tt_1v20_27C | met | schematic |
@@ -81,32 +87,34 @@ the error budget counts it (Wordline lag, below).
 | configuration register chain bench: storage nodes at their preset level just before the first shift | at least 128 | 128 | nodes | tt_1v20_27C | met | schematic |
 | configuration register, one pixel at the far end of a 64-pixel column: 8 PRBS7 bits shifted in and read back on SOUT, 16 shifts at 20 MHz | at least 8 | 8 | bits | tt_1v20_27C | met | schematic |
 | one-pixel readback bench: storage nodes at their preset level just before the first shift | at least 32 | 32 | nodes | tt_1v20_27C | met | schematic |
-| 16 writes of data unique to each address ({~A, A, ~A, A}) then 16 reads: bits read back correctly | at least 256 | 256 | bits | tt_1v20_27C | met | extracted array, schematic periphery |
-| RBL below VDD at the start of any wordline pulse in the pattern run | at most 50 | -12.778 | mV | fs_1v08_105C | met | extracted array, schematic periphery |
-| Q bits that move during a write or an idle cycle | at most 0 | 0 | bits | tt_1v20_27C | met | extracted array, schematic periphery |
-| wordline pulses in each active cycle, fewest | at least 1 | 1 | pulses | tt_1v20_27C | met | extracted array, schematic periphery |
-| wordline pulses in each active cycle, most | at most 1 | 1 | pulses | tt_1v20_27C | met | extracted array, schematic periphery |
-| wordline pulses in idle cycles | at most 0 | 0 | pulses | tt_1v20_27C | met | extracted array, schematic periphery |
-| wordlines above VDD/2 at the same time | at most 1 | 1 | wordlines | tt_1v20_27C | met | extracted array, schematic periphery |
-| highest sense-amplifier output (SQ or SQB of any bit) in a write cycle, as a share of VDD | at most 10 | 0.048426 | % | ff_1v32_105C | met | extracted array, schematic periphery |
-| sense-amplifier input offset, mean of 30 mismatch samples | at least -5, at most 5 | -1.332 | mV | ff_1v32_105C, mean of 30 samples | met | schematic |
-| split bench: both far columns (data 0 and data 1) resolved correctly, in every sample | at least 2 | 2 | reads | tt_1v20_27C sample 1 | met | extracted array, schematic periphery |
-| SAE fall after the slowest Q bit has moved, in both reads of the access bench | at least 0 | 8.2408 | ns | ss_1v08_m40C temp=105 vdd=1.08 | met | extracted array, schematic periphery |
-| pattern bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | tt_1v20_27C | met | extracted array, schematic periphery |
-| unique bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | tt_1v20_27C | met | extracted array, schematic periphery |
-| access bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | tt_1v20_27C temp=-40 vdd=1.08 | met | extracted array, schematic periphery |
-| standby bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | ff_1v32_105C | met | extracted array, schematic periphery |
-| active bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | tt_1v20_27C | met | extracted array, schematic periphery |
-| split bench: storage nodes at their preset level before CYC rises, in every sample | at least 512 | 512 | nodes | tt_1v20_27C sample 1 | met | extracted array, schematic periphery |
-| standby bench: the read before CLK stops high has completed (a Q bit read as 1) | at least 1 | 1 | reads | ff_1v32_105C | met | extracted array, schematic periphery |
-| write slack, the smallest of 30 samples of cell and replica mismatch (about 2 sigma out, not the tail cell): wordline fall after the flipped storage node crosses VDD/2 | at least 0 | 550.64 | ps | sf_1v08_m40C sample 30 | met | schematic |
-| write slack, mean of 30 samples of cell and replica mismatch | at least 0 | 583.93 | ps | sf_1v08_m40C, mean of 30 samples | met | schematic |
-| write slack, sigma of 30 samples of cell and replica mismatch | at most 200 | 22.955 | ps | ss_1v08_m40C, sigma of 30 samples | met | schematic |
-| write slack bench: the replica timing ends the wordline pulse within the run, in every sample | at least 1 | 1 | pulses | sf_1v08_m40C sample 1 | met | schematic |
-| write slack without mismatch, the row that the planted write-driver fault is aimed at | at least 0 | 592.26 | ps | sf_1v08_m40C | met | schematic |
-| model against transistors: wordline rise to SAE, absolute error | at most 10 | 3.765 | % | ff_1v32_105C | met | model, from block runs on schematic cells and the extracted array |
-| model against transistors: bitline split at the detector's trip, absolute error | at most 10 | 2.3536 | % | ss_1v08_m40C | met | model, from block runs on schematic cells and the extracted array |
-| model-predicted bit-failure probability at 1.08 V (read SNM, write margin, split against offset), as log10: at most 3.9 ppm | at most -5.408 | -14.797 | log10 | sf_1v08_m40C | met | model, from block runs on schematic cells and the extracted array |
+| 16 writes of data unique to each address ({~A, A, ~A, A}) then 16 reads: bits read back correctly | at least 256 | 256 | bits | tt_1v20_27C | met | extracted core, schematic control |
+| RBL below VDD at the start of any wordline pulse in the pattern run | at most 50 | -10.349 | mV | fs_1v08_105C | met | extracted core, schematic control |
+| Q bits that move during a write or an idle cycle | at most 0 | 0 | bits | tt_1v20_27C | met | extracted core, schematic control |
+| wordline pulses in each active cycle, fewest | at least 1 | 1 | pulses | tt_1v20_27C | met | extracted core, schematic control |
+| wordline pulses in each active cycle, most | at most 1 | 1 | pulses | tt_1v20_27C | met | extracted core, schematic control |
+| wordline pulses in idle cycles | at most 0 | 0 | pulses | tt_1v20_27C | met | extracted core, schematic control |
+| wordlines above VDD/2 at the same time | at most 1 | 1 | wordlines | tt_1v20_27C | met | extracted core, schematic control |
+| highest sense-amplifier output (SQ or SQB of any bit) in a write cycle, as a share of VDD | at most 10 | 0.44441 | % | ff_1v32_105C | met | extracted core, schematic control |
+| sense-amplifier input offset, mean of 30 mismatch samples | at least -5, at most 5 | -1.1758 | mV | ff_1v32_105C, mean of 30 samples | met | extracted sense amplifier |
+| split bench: both far columns (data 0 and data 1) resolved correctly, in every sample | at least 2 | 2 | reads | tt_1v20_27C sample 1 | met | extracted core, schematic timing core |
+| split bench: ISO above VDD - 0.4 V when SAE passes 0.3 V, margin, in every sample | at least 0 | 110.77 | mV | ff_1v32_105C sample 11 | met | extracted core, schematic timing core |
+| split bench: SBL less SBLB of the two far columns when ISO reaches VDD - 0.4 V, smallest over cell, replica and sense-amplifier mismatch | at least 0 | 228.11 | mV | ss_1v08_m40C sample 21 | met | extracted core, schematic timing core |
+| SAE fall after the slowest Q bit has moved, in both reads of the access bench | at least 0 | 7.9289 | ns | ss_1v08_m40C temp=105 vdd=1.08 | met | extracted core, schematic control |
+| pattern bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | tt_1v20_27C | met | extracted core, schematic control |
+| unique bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | tt_1v20_27C | met | extracted core, schematic control |
+| access bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | tt_1v20_27C temp=-40 vdd=1.08 | met | extracted core, schematic control |
+| standby bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | ff_1v32_105C | met | extracted core, schematic control |
+| active bench: storage nodes at their preset level just before the first access | at least 512 | 512 | nodes | tt_1v20_27C | met | extracted core, schematic control |
+| split bench: storage nodes at their preset level before CYC rises, in every sample | at least 512 | 512 | nodes | tt_1v20_27C sample 1 | met | extracted core, schematic timing core |
+| standby bench: Q bits right in the read after a write and 10 us with CLK stopped high, then 60 ns low | at least 16 | 16 | bits | ff_1v32_105C | met | extracted core, schematic control |
+| write slack, the smallest of 30 samples of cell and replica mismatch (about 2 sigma out, not the tail cell): wordline fall after the flipped storage node crosses VDD/2 | at least 0 | 725.06 | ps | sf_1v08_m40C sample 15 | met | extracted slices and decoder, schematic cells and control |
+| write slack, mean of 30 samples of cell and replica mismatch | at least 0 | 768.94 | ps | sf_1v08_m40C, mean of 30 samples | met | extracted slices and decoder, schematic cells and control |
+| write slack, sigma of 30 samples of cell and replica mismatch | at most 200 | 23.023 | ps | ss_1v08_m40C, sigma of 30 samples | met | extracted slices and decoder, schematic cells and control |
+| write slack bench: the replica timing ends the wordline pulse within the run, in every sample | at least 1 | 1 | pulses | sf_1v08_m40C sample 1 | met | extracted slices and decoder, schematic cells and control |
+| write slack without mismatch, the row that the planted write-driver fault is aimed at | at least 0 | 768.46 | ps | sf_1v08_m40C | met | extracted slices and decoder, schematic cells and control |
+| model against transistors: wordline rise to SAE, absolute error | at most 10 | 3.3729 | % | ff_1v32_105C | met | model, from block runs on the extracted leaves and schematic cells |
+| model against transistors: bitline split at the detector's trip, absolute error | at most 10 | 0.84402 | % | fs_1v08_105C | met | model, from block runs on the extracted leaves and schematic cells |
+| model-predicted bit-failure probability at 1.08 V (read SNM, write margin, split against offset), as log10: at most 3.9 ppm | at most -5.408 | -14.797 | log10 | sf_1v08_m40C | met | model, from block runs on the extracted leaves and schematic cells |
 | configuration register pair: highest series voltage on the low write input that still flips the pair, smaller direction, mean of 30 mismatch samples | at least 0 | 324.2 | mV | sf_1v08_m40C, mean of 30 samples | met | schematic |
 | configuration register pair: write margin, sigma of 30 mismatch samples | at most 216 | 22.398 | mV | sf_1v08_m40C, sigma of 30 samples | met | schematic |
 | configuration register pair: static noise margin with its access devices off and the driver holding the opposite data, smaller state, mean of 30 mismatch samples | at least 0 | 433.38 | mV | fs_1v08_105C vdd=1.32, mean of 30 samples | met | schematic |
@@ -117,15 +125,17 @@ the error budget counts it (Wordline lag, below).
 |---|---|---|
 | read SNM, mean - 4 sigma (goal, at least 40 mV) | 119.7 mV | same run, goal met |
 | write margin, mean - 4 sigma (goal, at least 150 mV) | 221.2 mV | same run, goal met |
-| smallest split over offset sigma (goal, at least 5) | 119.7 (856.0 mV over 7.15 mV) | same run, goal met |
-| write slack, mean - 5 sigma of 30 samples (goal, at least 0 ps) | 469.1 ps | same run, goal met |
-| access time at tt, 1.08 V | 2.20 ns at 105 C, 2.19 ns at -40 C | same run, `spec/values.csv` |
+| smallest split over offset sigma (goal, at least 5) | 157.1 (869.8 mV over 5.54 mV) | same run, goal met |
+| smallest latch-node split over offset sigma (goal, at least 5) | 41.2 (228.1 mV over 5.54 mV) | same run, goal met |
+| write slack, mean - 5 sigma of 30 samples (goal, at least 0 ps) | 653.8 ps | same run, goal met |
+| access time at tt, 1.08 V | 2.48 ns at 105 C, 2.42 ns at -40 C | same run, `spec/values.csv` |
 | array standby current, ff, 1.32 V, 105 C, extracted array alone | 0.74 uA (limit 30), 512 storage nodes at their preset | same run, `signoff run signoff/flare_bank_array.toml`: DRC no violation, LVS 1632 devices and 52 ports match, the layout fault caught, SIGNOFF PASS |
-| planted write-driver fault (tests/faults/wdrv_min_width.patch) | write slack -2697.7 ps at sf, caught by write_slack_nominal | same run |
+| core standby current, ff, 1.32 V, 105 C, flat extraction of the core alone | 1.70 uA (limit 30), 512 storage nodes at their preset | same run, `signoff run signoff/flare_bank_core.toml`: DRC no violation and LVS match for fb_core (2,184 devices, 61 ports), fb_rowdec, fb_column, fb_column_replica and fb_sa; area 3,890.7 um2; SIGNOFF PASS |
+| planted write-driver fault (tests/faults/wdrv_min_width.patch, drawn into the slice) | write slack -2445.7 ps at sf, caught by write_slack_nominal | same run |
 | planted bitcell fault (tests/faults/bitcell_pullup_as_pulldown.patch) | bit failure -1.21 log10 at sf 1.08 V -40 C, caught by model_bit_failure | same run |
 | planted logic fault (tests/faults/ctrl_full_late.patch) | 5 of 8 cocotb tests fail, caught by controller_bench | same run |
-| configuration register pair: write margin at sf 1.08 V -40 C and hold margin at fs 1.32 V 105 C, mean - 5 sigma of 30 samples (goals, at least 0 mV) | 212.2 mV and 349.5 mV | run of commit ca2edf3, goals met |
-| planted register fault (tests/faults/pixcfg_master_phase.patch) | 1 of 8 bits read back at every corner, caught by pixcfg_one_readback | run of commit ca2edf3 |
+| configuration register pair: write margin at sf 1.08 V -40 C and hold margin at fs 1.32 V 105 C, mean - 5 sigma of 30 samples (goals, at least 0 mV) | 212.2 mV and 349.5 mV | same run, goals met |
+| planted register fault (tests/faults/pixcfg_master_phase.patch) | 1 of 8 bits read back at every corner, caught by pixcfg_one_readback | same run |
 | pattern bench, CLK pin to the A0 and D0 pins (controller launch through d_cosim's bridges and kit buffers) | 211 ps (ff) to 289 ps (ss) | same run, `spec/pattern/<corner>/run.log` |
 | pointer controller: setup and hold slack, slow / fast corner, 5% derate | setup 6.635 / 7.411 ns, hold 0.367 / 0.154 ns; 307 cells (52 flops) | same run, `spec/ctrl_flow/tt_1v20_27C/command.log` |
 | sense-amplifier output in writes, sf, 1.32 V, 105 C | 0.042% of VDD (0.55 mV) | `make crossings` on commit b2d4c15, clean tree (doc/corner_crossings.md); spice/ is unchanged since |
@@ -281,7 +291,7 @@ and the budget bench drive; the core's standby runs on its flat extraction.
 
 ## Testbenches
 
-Whole-macro benches simulate the extracted array with the schematic periphery. They preset every
+Whole-macro benches simulate the extracted leaves of the core with the control as a schematic. They preset every
 cell with `.ic` to the inverse of what they will write, count the storage nodes that sit at
 their preset just before the first access (`preset_held`, which must be 512), and give one
 CE-low clock edge first. That edge clocks none of the gated flops, so the flops' starting
@@ -301,15 +311,16 @@ supply source, so the current figures exclude the bench cells.
 | inverse | whole macro, driven at the pins: cells preset to the checkerboard, 16 writes of its inverse, 16 reads (`make inverse`, not in CI) | bits_correct, preset_held, rbl_drop_at_wlen_mv |
 | energy | the active bench's cycles with the array and its column periphery, the row decoder, the control and the pin receivers each on its own supply source (`make energy`, not in CI) | i_vdda_ua, i_vddr_ua, i_vddc_ua, i_vddi_ua, i_total_ua, energy_cycle_pj |
 | access | whole macro: word 15 and word 0 of opposite data, read 0, then 15, then 0 | t_access_ns (slowest Q bit, both edges), sae_q_margin_ns |
-| standby | whole macro after four writes; CLK stopped low, then one read and CLK held high | i_standby_ua (the worse), standby_read_ok |
+| standby | whole macro: writes and a read, then CLK held high for 10 us after a write, low for 60 ns, and a read whose every bit differs from Q | i_standby_ua (the worse of CLK high and low), idle_read_bits |
+| core_standby | the flat extraction of the core alone, inputs idle, a checkerboard preset (signoff/flare_bank_core.toml) | i_standby_ua |
 | active | whole macro, alternating writes and reads, two idle cycles | i_active_ua, wordline pulses a cycle, Q hold, sa_write_max_mv and sa_write_max_pct (largest SA output in writes) |
-| split | the whole extracted array with the replica column, every column's periphery, the real timing core, decoder and drivers; reads columns 15 and 14 against 15 cells of the opposite data | bl_split_mv, sa_resolved, V_det, t_drv, droop_at_sae_mv |
+| split | the extracted core (array with the replica column, decoder, every column slice and the replica slice) with the real timing core; reads columns 15 and 14 against 15 cells of the opposite data | bl_split_mv, sa_resolved, V_det, t_drv, droop_at_sae_mv, iso_margin_mv, latch_split_mv |
 | write_slack | one column of schematic cells with the real write path and replica timing, the other columns as loads | write_slack_ps (rows on its smallest sample, mean and sigma), wl_closed, pulse and flip times |
 | setup_hold | fb_ctrl, fb_rowdec, the replica column and one column; bisection on CE, WE, A0 and D0, both edges, and a write just after a read; CE is checked on CYC and on the data clock | setup_ns, hold_ns (hold positive means the input must stay after CLK), preset_held |
 | snm | fb_bitcell, two half-cell curves, then tools/margin.py | read_snm_mv (smaller lobe) and both lobes |
 | wm | fb_bitcell, each bitline swept down in turn | write_margin_mv (smaller direction) and both |
 | offset | fb_sa with 20 fF bitlines, SAE and ISO from fb_ctrl_timing's driver stages, Q latch loads; bisection to 0.12 mV | sa_offset_mv |
-| budget | single cells, leaking cells, and BL15 and RBL of the extracted array swept down | I_cell, I_rep, I_leak15, C_BL, C_RBL |
+| budget | single cells, leaking cells, and BL15 and RBL of the extracted array swept down with column 15's slice and the replica slice | I_cell, I_rep, I_leak15, C_BL, C_RBL |
 | array_standby | the extracted array alone, bitlines held by their precharge, wordlines low | i_standby_ua, preset_held |
 | wl_rc | fb_rowdec driving WL0 as 16 sections of the kit's salicided poly resistor with 16 cells, beside RWL and a one-node copy of WL0 | the far end's lag behind RWL and the near end, the split the far cell loses |
 | model | command bench (model/run_model.py): cell and replica sweeps, a cut of the extracted array, the detector-to-SAE chain, the nominal split deck, and the snm, wm and offset decks under mismatch at 1.08, 1.20 and 1.32 V | split_error_pct, interval_error_pct, trip_split_error_pct, bit failure and macro yield with their bands |
@@ -505,58 +516,53 @@ whether a drawn register stays within the target is open until it is drawn.
 
 ## CPU time
 
-The CPU minutes of each bench in the clean-clone run of commit ca2edf3, on 8 cores with every
+The CPU minutes of each bench in the clean-clone run of commit c1517a3, on 8 cores with every
 run single-threaded and no other run of the project on the machine, taken as each run's wall
-time (from its deck's creation to its last file's last write). The whole `.ci/run` took 39
-minutes 18 s of wall time and 275 CPU-minutes (user and system time of the whole job, GNU time),
-against the 50 minutes asked for with the logic and the co-simulation; the aim of 30 is not
-reached. The specification rows took 34.8 of those minutes and the four planted faults 3.7 (run
-side by side after the rows); the array's own configuration (DRC, LVS, extraction, array
-standby, layout fault) took 21 s. The benches that this run shares with the run of commit
-d81d6c7 (259 CPU-minutes, 40 minutes 37 s) mostly took less here with unchanged decks (split 38
-against 56 and pattern 36.5 against 44 CPU-minutes; setup and hold 4% more), so the register's
-58 CPU-minutes added only 16 to the whole job.
+time (from its deck's creation to its last file's last write). The whole `.ci/run` took 41
+minutes 42 s of wall time and 285 CPU-minutes (user and system time of the whole job, GNU time),
+within the 50 minutes asked for; the aim of 30 is not reached. The array's and the core's own
+configurations (DRC, LVS and extraction of the array, the core and its four drawn leaves, and
+the two standby benches) took under a minute together. Against the run of commit ca2edf3 with
+the schematic periphery (275 CPU-minutes, 39 minutes 18 s), the extracted leaves cost most in
+the split, pattern, standby and write-slack benches; the setup and hold runs took less.
 
 | bench | runs | CPU minutes | longest run (s) |
 |---|---|---|---|
-| setup_hold | 4 | 52.7 | 879 |
-| pixcfg_chain | 5 | 46.7 | 604 |
-| split | 150 | 38.1 | 20 |
-| pattern (co-simulated) | 5 | 36.5 | 462 |
-| model | 6 | 26.4 | 274 |
-| access | 10 | 14.2 | 95 |
-| active | 5 | 11.0 | 140 |
-| offset | 150 | 10.2 | 7 |
-| write_slack | 62 | 9.3 | 13 |
-| unique | 1 | 6.8 | 407 |
-| pixcfg_pair | 60 | 5.9 | 7 |
-| pixcfg_one | 5 | 2.9 | 40 |
-| snm | 250 | 2.5 | 1 |
-| wm | 250 | 2.3 | 1 |
-| standby | 1 | 1.5 | 91 |
-| ctrl_flow | 1 | 1.1 | 68 |
+| setup_hold | 4 | 45.8 | 803 |
+| split | 150 | 42.1 | 22 |
+| pattern (co-simulated) | 5 | 40.2 | 540 |
+| pixcfg_chain | 5 | 39.3 | 482 |
+| model | 6 | 27.0 | 273 |
+| access | 10 | 15.7 | 110 |
+| write_slack | 62 | 14.2 | 32 |
+| active | 5 | 12.0 | 162 |
+| offset | 150 | 11.0 | 6 |
+| unique | 1 | 7.4 | 443 |
+| pixcfg_pair | 60 | 6.3 | 9 |
+| standby (with the 10 us idle) | 1 | 5.1 | 303 |
+| snm | 250 | 2.6 | 1 |
+| pixcfg_one | 5 | 2.4 | 30 |
+| wm | 250 | 2.4 | 1 |
+| ctrl_flow | 1 | 1.1 | 69 |
 | pixcfg_standby | 1 | 0.1 | 7 |
-| ctrl_bench | 1 | 0.1 | 8 |
+| ctrl_bench | 1 | 0.1 | 9 |
 | ctrl_reset | 1 | 0.0 | 0.4 |
-| faults: bitcell_pullup_as_pulldown (model at sf) | 1 | 3.6 | 218 |
-| faults: pixcfg_master_phase (one-pixel readback at every corner) | 5 | 2.2 | 29 |
-| faults: wdrv_min_width (write slack at sf and ss) | 2 | 0.3 | 8 |
+| faults: bitcell_pullup_as_pulldown (model at sf) | 1 | 4.4 | 261 |
+| faults: pixcfg_master_phase (one-pixel readback at every corner) | 5 | 2.4 | 29 |
+| faults: wdrv_min_width (write slack at sf and ss) | 2 | 0.3 | 11 |
 | faults: ctrl_full_late (cocotb bench) | 1 | 0.0 | 0.8 |
-| total | | 274 | |
+| total | | 282 | |
 
-The chain bench is the register's cost: about 9 CPU-minutes a corner here, 7 when run alone,
-because its decks need TMAX 0.1 ns (Per-pixel configuration register, above); that is more than
-the few CPU-minutes a corner aimed at, and three cheaper settings failed (doc/failures.md).
-Its five runs start with the setup and hold runs, 17.4 minutes into the rows; four end by 27.6
-minutes, and the fifth, which waited for a free core, ends the rows at 34.1 minutes, after the
-last setup and hold run (32.0 minutes).
+The chain bench is the register's cost: about 8 CPU-minutes a corner here, because its decks
+need TMAX 0.1 ns (Per-pixel configuration register, above); that is more than the few
+CPU-minutes a corner aimed at, and three cheaper settings failed (doc/failures.md).
 
 The model prints its own CPU time with that of the simulators it runs (`model_cpu_s`): 255 to
-271 s a corner in this run, most of it in the 50 snm,
+271 s a corner in the run of commit ca2edf3, most of it in the 50 snm,
 50 wm and 30 offset samples at 1.08 V and the nominal split deck. A timing of one model run at
 ss before the bench joined the rows was made while it was built but not recorded, so the table
 gives the CI runs' figures only. The flow prints its own wall and CPU time (`flow_wall_s`,
-`flow_cpu_s`): 68 s and 75 s in this run.
+`flow_cpu_s`): 68 s and 75 s in the run of commit ca2edf3.
 
 The recorded runs outside CI of commit d81d6c7, on its clean clone after CI: `make inverse`
 took 13 minutes of wall time and 34 CPU-minutes (five runs, four at a time), `make energy` one

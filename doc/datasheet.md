@@ -10,9 +10,11 @@ wordline pulse and fires the sense amplifiers, so the timing follows the cell cu
 process, supply and temperature. A SystemVerilog pointer controller turns the macro into a
 16-deep FIFO between the column and the serialiser.
 
-Every figure below names where it comes from: the drawn array extracted from its layout
-(capacitance only) with the periphery as schematics ("extracted array"), schematics alone
-("schematic"), the Python yield model ("model"), or the controller's RTL and routed block.
+Every figure below names where it comes from: the drawn core's leaves extracted from their
+layouts (capacitance only) with the control as a schematic ("extracted core"; the plots and the
+energy table, made before the core was drawn, say "extracted array" for the array with a
+schematic periphery), schematics alone ("schematic"), the Python yield model ("model"), or the
+controller's RTL and routed block.
 
 ## Ports
 
@@ -54,9 +56,9 @@ may change before the edge.
 
 | parameter | limit | worst found | where | from |
 |---|---|---|---|---|
-| setup at the pins (CE, WE, A, D, both edges) | at most 1.0 ns | 0.84 ns | ss, 1.08 V, 105 C | schematic |
-| hold at the pins (positive: input must stay after CLK) | at most 0 ns | -0.158 ns | ff, 1.32 V, -40 C | schematic |
-| access, CLK to the slowest Q bit, at 1.08 V | at most 5 ns | 2.75 ns | ss, 1.08 V, 105 C | extracted array |
+| setup at the pins (CE, WE, A, D, both edges) | at most 1.0 ns | 0.84 ns | ss, 1.08 V, 105 C | extracted slices |
+| hold at the pins (positive: input must stay after CLK) | at most 0 ns | -0.158 ns | ff, 1.32 V, -40 C | extracted slices |
+| access, CLK to the slowest Q bit, at 1.08 V | at most 5 ns | 3.19 ns | ss, 1.08 V, 105 C | extracted core |
 
 The hold at the pins is negative at every corner that the setup and hold bench runs (ss,
 1.08 V and ff, 1.32 V, each at -40 and 105 C) and at the two crossings of doc/corner_crossings.md;
@@ -165,30 +167,30 @@ not run.
 
 <!-- figures: written by tools/datasheet_tables.py; edit the script, not this part -->
 
-The tables are written by tools/datasheet_tables.py from `spec/values.csv` of the clean-clone CI run of commit ca2edf3 (`.ci/run`, SIGNOFF PASS); edit the script, not the tables. "From" names the source: extracted array (with the periphery as schematics), schematic, model, RTL, routed block or layout.
+The tables are written by tools/datasheet_tables.py from `spec/values.csv` of the clean-clone CI run of commit c1517a3 (`.ci/run`, SIGNOFF PASS); edit the script, not the tables. "From" names the source: extracted core (the drawn leaves extracted, the control as a schematic), extracted slices, extracted sense amplifier, schematic, model, RTL, routed block or layout.
 
 ### Function and timing
 
 | Row | Limit | Unit | tt | ss | ff | sf | fs | From |
 |---|---|---|---|---|---|---|---|---|
-| 16 checkerboard writes then 16 reads at 50 MHz, typical corner: bits read back correctly | at least 256 | bits | 256 |  |  |  |  | extracted array |
-| 16 checkerboard writes then 16 reads at 50 MHz, every corner: bits read back correctly | at least 256 | bits | 256 | 256 | 256 | 256 | 256 | extracted array |
-| read access, clock edge to data out, at 1.08 V and both ends of the temperature range | at most 5 | ns | 2.202 | 2.747 | 1.808 | 2.236 | 2.22 | extracted array |
-| pattern bench, co-simulated controller: cycles in which full or empty differs from the sequence, of the 34 sampled | at most 0 | cycles | 0 | 0 | 0 | 0 | 0 | extracted array |
-| setup at the pins, worst of CE, WE, A0 and D0 over both edges, at a 10% push-out of the captured output | at most 1 | ns |  | 0.8396 | 0.397 |  |  | schematic |
-| hold at the pins, worst of CE, WE, A0, D0 and a write whose WE, A0 and D0 arrive just after a read's edge; positive means the input must stay after CLK | at most 0 | ns |  | -0.2429 | -0.1584 |  |  | schematic |
-| setup and hold bench: column 0's storage nodes at their preset level just before the first active edge, the fewest of its runs | at least 32 | nodes |  | 32 | 32 |  |  | schematic |
-| 16 writes of data unique to each address ({~A, A, ~A, A}) then 16 reads: bits read back correctly | at least 256 | bits | 256 |  |  |  |  | extracted array |
-| RBL below VDD at the start of any wordline pulse in the pattern run | at most 50 | mV | -15.05 | -13.16 | -16.43 | -13.9 | -12.78 | extracted array |
-| SAE fall after the slowest Q bit has moved, in both reads of the access bench | at least 0 | ns | 8.579 | 8.241 | 8.808 | 8.525 | 8.578 | extracted array |
-| pattern bench: storage nodes at their preset level just before the first access | at least 512 | nodes | 512 | 512 | 512 | 512 | 512 | extracted array |
-| unique bench: storage nodes at their preset level just before the first access | at least 512 | nodes | 512 |  |  |  |  | extracted array |
-| access bench: storage nodes at their preset level just before the first access | at least 512 | nodes | 512 | 512 | 512 | 512 | 512 | extracted array |
-| write slack, the smallest of 30 samples of cell and replica mismatch (about 2 sigma out, not the tail cell): wordline fall after the flipped storage node crosses VDD/2 | at least 0 | ps |  | 698.6 |  | 550.6 |  | schematic |
-| write slack, mean of 30 samples of cell and replica mismatch | at least 0 | ps |  | 739.8 |  | 583.9 |  | schematic |
-| write slack, sigma of 30 samples of cell and replica mismatch | at most 200 | ps |  | 22.96 |  | 18.6 |  | schematic |
-| write slack bench: the replica timing ends the wordline pulse within the run, in every sample | at least 1 | pulses |  | 1 |  | 1 |  | schematic |
-| write slack without mismatch, the row that the planted write-driver fault is aimed at | at least 0 | ps |  | 750.1 |  | 592.3 |  | schematic |
+| 16 checkerboard writes then 16 reads at 50 MHz, typical corner: bits read back correctly | at least 256 | bits | 256 |  |  |  |  | extracted core |
+| 16 checkerboard writes then 16 reads at 50 MHz, every corner: bits read back correctly | at least 256 | bits | 256 | 256 | 256 | 256 | 256 | extracted core |
+| read access, clock edge to data out, at 1.08 V and both ends of the temperature range | at most 5 | ns | 2.48 | 3.186 | 1.997 | 2.494 | 2.503 | extracted core |
+| pattern bench, co-simulated controller: cycles in which full or empty differs from the sequence, of the 34 sampled | at most 0 | cycles | 0 | 0 | 0 | 0 | 0 | extracted core |
+| setup at the pins, worst of CE, WE, A0 and D0 over both edges, at a 10% push-out of the captured output | at most 1 | ns |  | 0.8396 | 0.397 |  |  | extracted slices |
+| hold at the pins, worst of CE, WE, A0, D0 and a write whose WE, A0 and D0 arrive just after a read's edge; positive means the input must stay after CLK | at most 0 | ns |  | -0.2433 | -0.1585 |  |  | extracted slices |
+| setup and hold bench: column 0's storage nodes at their preset level just before the first active edge, the fewest of its runs | at least 32 | nodes |  | 32 | 32 |  |  | extracted slices |
+| 16 writes of data unique to each address ({~A, A, ~A, A}) then 16 reads: bits read back correctly | at least 256 | bits | 256 |  |  |  |  | extracted core |
+| RBL below VDD at the start of any wordline pulse in the pattern run | at most 50 | mV | -11.73 | -10.75 | -12.77 | -10.89 | -10.35 | extracted core |
+| SAE fall after the slowest Q bit has moved, in both reads of the access bench | at least 0 | ns | 8.399 | 7.929 | 8.692 | 8.352 | 8.393 | extracted core |
+| pattern bench: storage nodes at their preset level just before the first access | at least 512 | nodes | 512 | 512 | 512 | 512 | 512 | extracted core |
+| unique bench: storage nodes at their preset level just before the first access | at least 512 | nodes | 512 |  |  |  |  | extracted core |
+| access bench: storage nodes at their preset level just before the first access | at least 512 | nodes | 512 | 512 | 512 | 512 | 512 | extracted core |
+| write slack, the smallest of 30 samples of cell and replica mismatch (about 2 sigma out, not the tail cell): wordline fall after the flipped storage node crosses VDD/2 | at least 0 | ps |  | 898.1 |  | 725.1 |  | extracted slices |
+| write slack, mean of 30 samples of cell and replica mismatch | at least 0 | ps |  | 957 |  | 768.9 |  | extracted slices |
+| write slack, sigma of 30 samples of cell and replica mismatch | at most 200 | ps |  | 23.02 |  | 18.48 |  | extracted slices |
+| write slack bench: the replica timing ends the wordline pulse within the run, in every sample | at least 1 | pulses |  | 1 |  | 1 |  | extracted slices |
+| write slack without mismatch, the row that the planted write-driver fault is aimed at | at least 0 | ps |  | 955.8 |  | 768.5 |  | extracted slices |
 
 ### Margins and matching
 
@@ -198,36 +200,38 @@ The tables are written by tools/datasheet_tables.py from `spec/values.csv` of th
 | read static noise margin at 1.08 V, sigma of 50 mismatch samples | at most 125 | mV | 7.632 | 7.593 | 7.923 | 7.639 | 7.806 | schematic |
 | write margin at 1.08 V (highest bitline voltage that still flips the cell), mean of 50 samples | at least 150 | mV | 365.2 | 302.9 | 431.3 | 290.6 | 445.4 | schematic |
 | write margin at 1.08 V, sigma of 50 mismatch samples | at most 232 | mV | 17.05 | 17.34 | 16.47 | 17.14 | 16.55 | schematic |
-| replica-timed bitline split at sense enable, smallest over cell, replica and sense-amplifier mismatch | at least 0 | mV | 1024 | 944.2 | 1025 | 856 | 927.1 | extracted array |
-| sense-amplifier input offset, sigma of 30 mismatch samples | at most 216 | mV | 5.264 | 4.832 | 7.154 | 4.999 | 5.121 | schematic |
-| sense-amplifier input offset, mean of 30 mismatch samples | at least -5, at most 5 | mV | -0.4844 | 0.0625 | -1.332 | -0.1602 | -0.457 | schematic |
-| split bench: both far columns (data 0 and data 1) resolved correctly, in every sample | at least 2 | reads | 2 | 2 | 2 | 2 | 2 | extracted array |
-| split bench: storage nodes at their preset level before CYC rises, in every sample | at least 512 | nodes | 512 | 512 | 512 | 512 | 512 | extracted array |
+| replica-timed bitline split at sense enable, smallest over cell, replica and sense-amplifier mismatch | at least 0 | mV | 1038 | 949.8 | 1058 | 869.8 | 950.2 | extracted core |
+| sense-amplifier input offset, sigma of 30 mismatch samples | at most 216 | mV | 4.03 | 3.777 | 5.536 | 3.727 | 4.111 | extracted sense amplifier |
+| sense-amplifier input offset, mean of 30 mismatch samples | at least -5, at most 5 | mV | -0.582 | -0.418 | -1.176 | -0.4805 | -0.5742 | extracted sense amplifier |
+| split bench: both far columns (data 0 and data 1) resolved correctly, in every sample | at least 2 | reads | 2 | 2 | 2 | 2 | 2 | extracted core |
+| split bench: ISO above VDD - 0.4 V when SAE passes 0.3 V, margin, in every sample | at least 0 | mV | 231.5 | 333.6 | 110.8 | 318.7 | 249.5 | extracted core |
+| split bench: SBL less SBLB of the two far columns when ISO reaches VDD - 0.4 V, smallest over cell, replica and sense-amplifier mismatch | at least 0 | mV | 274.9 | 228.1 | 301 | 242.5 | 236.1 | extracted core |
+| split bench: storage nodes at their preset level before CYC rises, in every sample | at least 512 | nodes | 512 | 512 | 512 | 512 | 512 | extracted core |
 
 ### Supply current
 
 | Row | Limit | Unit | tt | ss | ff | sf | fs | From |
 |---|---|---|---|---|---|---|---|---|
-| standby current, clock stopped, fast corner, 1.32 V, 105 C | at most 30 | uA |  |  | 5.042 |  |  | extracted array |
-| active current at 50 MHz, alternating read and write, typical corner, 1.2 V, 27 C | at most 100 | uA | 78.48 |  |  |  |  | extracted array |
-| Q bits that move during a write or an idle cycle | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted array |
-| wordline pulses in each active cycle, fewest | at least 1 | pulses | 1 | 1 | 1 | 1 | 1 | extracted array |
-| wordline pulses in each active cycle, most | at most 1 | pulses | 1 | 1 | 1 | 1 | 1 | extracted array |
-| wordline pulses in idle cycles | at most 0 | pulses | 0 | 0 | 0 | 0 | 0 | extracted array |
-| wordlines above VDD/2 at the same time | at most 1 | wordlines | 1 | 1 | 1 | 1 | 1 | extracted array |
-| highest sense-amplifier output (SQ or SQB of any bit) in a write cycle, as a share of VDD | at most 10 | % | 0.03423 | 0.03127 | 0.04843 | 0.03577 | 0.03303 | extracted array |
-| standby bench: storage nodes at their preset level just before the first access | at least 512 | nodes |  |  | 512 |  |  | extracted array |
-| active bench: storage nodes at their preset level just before the first access | at least 512 | nodes | 512 | 512 | 512 | 512 | 512 | extracted array |
-| standby bench: the read before CLK stops high has completed (a Q bit read as 1) | at least 1 | reads |  |  | 1 |  |  | extracted array |
+| standby current, clock stopped, fast corner, 1.32 V, 105 C | at most 30 | uA |  |  | 3.064 |  |  | extracted core |
+| active current at 50 MHz, alternating read and write, typical corner, 1.2 V, 27 C | at most 100 | uA | 91.67 |  |  |  |  | extracted core |
+| Q bits that move during a write or an idle cycle | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted core |
+| wordline pulses in each active cycle, fewest | at least 1 | pulses | 1 | 1 | 1 | 1 | 1 | extracted core |
+| wordline pulses in each active cycle, most | at most 1 | pulses | 1 | 1 | 1 | 1 | 1 | extracted core |
+| wordline pulses in idle cycles | at most 0 | pulses | 0 | 0 | 0 | 0 | 0 | extracted core |
+| wordlines above VDD/2 at the same time | at most 1 | wordlines | 1 | 1 | 1 | 1 | 1 | extracted core |
+| highest sense-amplifier output (SQ or SQB of any bit) in a write cycle, as a share of VDD | at most 10 | % | 0.3325 | 0.2582 | 0.4444 | 0.331 | 0.3211 | extracted core |
+| standby bench: storage nodes at their preset level just before the first access | at least 512 | nodes |  |  | 512 |  |  | extracted core |
+| active bench: storage nodes at their preset level just before the first access | at least 512 | nodes | 512 | 512 | 512 | 512 | 512 | extracted core |
+| standby bench: Q bits right in the read after a write and 10 us with CLK stopped high, then 60 ns low | at least 16 | bits |  |  | 16 |  |  | extracted core |
 
 ### Model
 
 | Row | Limit | Unit | tt | ss | ff | sf | fs | From |
 |---|---|---|---|---|---|---|---|---|
-| model against transistors: bitline split at sense enable, absolute error | at most 10 | % | 2.731 | 1.533 | 4.744 | 1.665 | 2.663 | model |
+| model against transistors: bitline split at sense enable, absolute error | at most 10 | % | 0.4804 | 0.2406 | 1.661 | 1.058 | 0.33 | model |
 | model-predicted macro yield, slow corner, 1.08 V, 105 C | at least 99.9 | % |  | 100 |  |  |  | model |
-| model against transistors: wordline rise to SAE, absolute error | at most 10 | % | 2.585 | 1.994 | 3.765 | 1.71 | 2.397 | model |
-| model against transistors: bitline split at the detector's trip, absolute error | at most 10 | % | 1.822 | 2.354 | 1.546 | 1.484 | 1.673 | model |
+| model against transistors: wordline rise to SAE, absolute error | at most 10 | % | 2.388 | 1.785 | 3.373 | 1.69 | 2.102 | model |
+| model against transistors: bitline split at the detector's trip, absolute error | at most 10 | % | 0.309 | 0.3417 | 0.3539 | 0.02647 | 0.844 | model |
 | model-predicted bit-failure probability at 1.08 V (read SNM, write margin, split against offset), as log10: at most 3.9 ppm | at most -5.408 | log10 |  |  |  | -14.8 |  | model |
 
 ### Pointer controller
@@ -265,6 +269,21 @@ The tables are written by tools/datasheet_tables.py from `spec/values.csv` of th
 | drawn 16x16 array with its replica column: area | no limit | um2 | 1991 |  |  |  |  | layout |
 
 <!-- end of figures -->
+
+### Drawn core
+
+The core (array, row decoder, 16 column slices and the replica slice) is 3,890.7 um2 and draws
+1.70 uA at ff, 1.32 V, 105 C on its flat extraction, with its inputs idle and a checkerboard
+written (`signoff run signoff/flare_bank_core.toml` in the same CI run, which also finds it and
+each drawn leaf DRC clean and matched in LVS).
+
+| leaf | area (um2) |
+|---|---|
+| fb_array | 1,990.6 |
+| fb_rowdec | 542.5 |
+| fb_column (each of 16) | 73.0 |
+| fb_column_replica | 73.0 |
+| fb_sa (inside each slice) | 47.5 |
 
 ## Plots
 

@@ -325,3 +325,23 @@ earlier. Freezing the droop at ISO's VDD - 0.4 V point left 11.7% at tt, 105 C; 
 tenth it left 11.2% at ff, because the low bitline still discharged with the amplifier's nodes
 on it. The column run now ramps BL15 a second time with ISO high, and the model continues the
 low bitline on that charge curve from ISO's rise: 0.2 to 1.7% at the five corners.
+
+## Wordline probes read nets that no longer existed
+In the clean-clone CI run of commit 4bd7df5 the active bench counted no wordline pulse at any
+corner (`wl_pulses_min` 0), while every read and write was right. Its probes, behavioural
+sources outside the macro, read v(xdut.wl0) to v(xdut.wl15), but since the core became a level
+of its own the wordlines are xdut.xcore.wl0 and so on, and a probe of a missing net reads 0 V
+without an error. The probes now name the core's nets, and a test checks them in the deck.
+
+## Write-slack samples lost their operating point
+In the same run 4 of the 30 write-slack samples at ss, -40 C stopped with "timestep too small"
+in the transient operating point after every gmin and source stepping had failed; with the
+schematic periphery all had run. Without noopiter the same sample still failed. The deck now
+starts from the nominal operating point (benches/write_slack_op.txt, written by gen_op.py), and
+all 30 samples ran.
+
+## The write-driver fault went uncaught once the slices were drawn
+The planted fault narrowed the devices of spice/fb_wdrv.spice, but the benches now simulate
+the extracted fb_column, so the fault changed nothing and was not caught (CI run of 4bd7df5).
+The patch now draws the slice's driver diffusion at 0.15 um; write slack at sf nominal is then
+-2446 ps.
