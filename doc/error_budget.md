@@ -48,14 +48,15 @@ RBL.
 
 | share | budget | this design |
 |---|---|---|
-| sense-amplifier offset, abs(mean) + 5 sigma | at most 55 mV | 37 mV at ff (mean -1.3 mV, sigma 7.2 mV, 30 samples, offset rows of the clean-clone CI run of commit 6ded3fb, SAE and ISO from the macro's own driver stages); the sigma was 5.8 mV in the run of commit 8a89deb and rose to 7.2 mV in the round that made ISO a NAND of SAEB and WEQB (the amplifier cut off in writes), upsized SAEB's driver and shortened the offset bench's search to ten steps; the shares of the three were not run apart |
+| sense-amplifier offset, abs(mean) + 5 sigma | at most 55 mV | 28.9 mV at ff (mean -1.18 mV, sigma 5.54 mV, 30 samples on the extracted fb_sa, offset rows of the clean-clone CI run of commit c1517a3); the schematic amplifier gave 7.2 mV sigma in the run of commit 6ded3fb, and the shares of the drawn pair's common-centroid layout and the other changes since were not run apart |
 | leakage of 15 cells, 105 C | at most 5% of the nominal split | I_leak15 / I_cell is 0.015% at ff and 0.011% at fs |
 | replica timing spread, 3 sigma | at most 20% of the nominal split | not measured apart yet; t_rbl has a sigma of 4.9 ps at ss (mean 209 ps) and 3.8 ps at sf (mean 161 ps) over the 30 split samples of each, read from the split logs of the clean-clone CI run of commit 6ded3fb |
 | cell current spread, 3 sigma | at most 35% of the nominal split | not measured apart yet; with the bitline nearly at VSS at sense enable, the split's own sigma (bl_split_mv, the smaller read) is 11 mV at ss and 25 mV at sf (same logs) |
 | sense-amplifier coupling (high bitline droop at SAE) | at most 10% of the nominal split | 3.1 to 4.1% of the low bitline's swing (32 to 47 mV at SAE, largest at ff; same `make budget` run); ISO cuts the coupling off ahead of SAE |
 | far-end lag of the poly wordline | none yet | 55 to 108 mV of the 180 mV split, largest at ff (see Wordline resistance) |
 | nominal split at the worst corner | at least 180 mV | 929 mV at sf_1v08_m40C (same `make budget` run) |
-| smallest split under mismatch, over offset sigma | at least 5 (about 7 planned) | 856.0 mV (sf_1v08_m40C, sample 19) over 7.15 mV, 120, on the extracted array, all 150 split samples of the same run |
+| smallest split under mismatch, over offset sigma | at least 5 (about 7 planned) | 869.8 mV (sf_1v08_m40C, sample 8) over 5.54 mV, 157, all 150 split samples of the CI run of commit c1517a3 |
+| smallest latch-node split when ISO cuts off, over offset sigma | at least 5 | 228.1 mV (ss_1v08_m40C, sample 21) over 5.54 mV, 41.2, same samples |
 
 The coupling share was added after the first cut. While SAE is low the isolation devices
 connect both bitlines to the latch, and the latch pair's NMOS (4 x 0.4 um, on with its gate
