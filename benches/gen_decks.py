@@ -854,20 +854,26 @@ def array_standby():
     out += [f"XPC{c} BL{c} BLB{c} PCHB VDDP fb_precharge" for c in range(WIDTH)]
     out += ["XPCR RBL RBLD PCHB VDDP fb_precharge", "", "* checkerboard preset"]
     out += preset_ic(preset, "xarr")
-    nodes = ["i(vdda) v(vdda)"] + storage_saves("xarr")
-    out += [""] + [".save " + " ".join(nodes[i:i + 16]) for i in range(0, len(nodes), 16)]
-    out += ["",
+    out += idle_current("vdda", preset, "xarr")
+    (HERE / "array_standby.sp").write_text("\n".join(out))
+
+
+def idle_current(supply, preset, array, options=()):
+    """Saves, options and control of a standby deck: the supply's current averaged over 15 to 20 ns,
+    and the count of storage nodes still at their preset."""
+    nodes = [f"i({supply}) v({supply})"] + storage_saves(array)
+    out = [""] + [".save " + " ".join(nodes[i:i + 16]) for i in range(0, len(nodes), 16)]
+    out += ["", *options,
             ".control",
             "set num_threads=1",
             "tran 10p 20n 0 0.2n",
-            "meas tran i_vdda avg i(vdda) from=15n to=20n",
-            "let i_standby_ua = -i_vdda * 1e6",
+            f"meas tran i_{supply} avg i({supply}) from=15n to=20n",
+            f"let i_standby_ua = -i_{supply} * 1e6",
             "print i_standby_ua",
-            "meas tran vtop find v(vdda) at=20n",
+            f"meas tran vtop find v({supply}) at=20n",
             "let vhalf = vtop / 2"]
-    out += preset_check(preset, 20.0, "xarr")
-    out += [".endc", ".end", ""]
-    (HERE / "array_standby.sp").write_text("\n".join(out))
+    out += preset_check(preset, 20.0, array)
+    return out + [".endc", ".end", ""]
 
 
 def core_standby():
@@ -885,21 +891,7 @@ def core_standby():
            "",
            "* checkerboard preset"]
     out += preset_ic(preset, CORE_ARRAY)
-    nodes = ["i(vdd) v(vdd)"] + storage_saves(CORE_ARRAY)
-    out += [""] + [".save " + " ".join(nodes[i:i + 16]) for i in range(0, len(nodes), 16)]
-    out += ["",
-            ".option klu method=gear rshunt=1e12",
-            "",
-            ".control",
-            "set num_threads=1",
-            "tran 10p 20n 0 0.2n",
-            "meas tran i_vdd avg i(vdd) from=15n to=20n",
-            "let i_standby_ua = -i_vdd * 1e6",
-            "print i_standby_ua",
-            "meas tran vtop find v(vdd) at=20n",
-            "let vhalf = vtop / 2"]
-    out += preset_check(preset, 20.0, CORE_ARRAY)
-    out += [".endc", ".end", ""]
+    out += idle_current("vdd", preset, CORE_ARRAY, options=[".option klu method=gear rshunt=1e12", ""])
     (HERE / "core_standby.sp").write_text("\n".join(out))
 
 

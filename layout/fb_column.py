@@ -471,7 +471,11 @@ def draw_inverter_and_precharge(cell, replica):
 
 def draw_d_input(cell):
     """D from its bottom pin up in Metal4 at the slice's right, clear of the BLB track."""
-    x, y = W - 0.30, -3.15
+    down_to_pin(cell, W - 0.30, -3.15, X_D)
+
+
+def down_to_pin(cell, x, y, x_pin):
+    """From Metal1 at (x, y) up to Metal4, down the slice, over to x_pin and to its bottom pin."""
     via1(cell, x, y)
     box(cell, "Metal2", x - 0.10, y + 0.36, x + 0.10, y - 0.36)
     via2(cell, x, y)
@@ -479,8 +483,8 @@ def draw_d_input(cell):
     via3(cell, x, y)
     y_pin = -HEIGHT + 0.22
     box(cell, "Metal4", x - 0.10, y + 0.145, x + 0.10, y_pin - 0.10)
-    box(cell, "Metal4", X_D - 0.145, y_pin + 0.10, x + 0.10, y_pin - 0.10)
-    bottom_pin(cell, X_D, y_pin)
+    box(cell, "Metal4", x_pin - 0.145, y_pin + 0.10, x + 0.10, y_pin - 0.10)
+    bottom_pin(cell, x_pin, y_pin)
 
 
 def bottom_pin(cell, x, y_pin):
@@ -536,15 +540,7 @@ def draw_detector(cell):
     box(cell, "Metal1", 3.50, -3.00, W - 0.42, -3.20)
     box(cell, "Metal1", W - 0.58, -1.96, W - 0.42, -3.20)
     box(cell, "Metal1", x_stack - 0.105, y_stack + 0.145, x_stack + 0.105, y_stack - 0.145)
-    via1(cell, x_stack, y_stack)
-    box(cell, "Metal2", x_stack - 0.10, y_stack + 0.36, x_stack + 0.10, y_stack - 0.36)
-    via2(cell, x_stack, y_stack)
-    box(cell, "Metal3", x_stack - 0.10, y_stack + 0.36, x_stack + 0.10, y_stack - 0.36)
-    via3(cell, x_stack, y_stack)
-    y_pin = -HEIGHT + 0.22
-    box(cell, "Metal4", x_stack - 0.10, y_stack + 0.145, x_stack + 0.10, y_pin - 0.10)
-    box(cell, "Metal4", X_DET - 0.145, y_pin + 0.10, x_stack + 0.10, y_pin - 0.10)
-    bottom_pin(cell, X_DET, y_pin)
+    down_to_pin(cell, x_stack, y_stack, X_DET)
 
 
 def draw_vss_strap(cell, replica):
