@@ -31,6 +31,10 @@ GROUPS = [("Function and timing", ("pattern", "unique", "access", "setup_hold", 
           ("Pointer controller", ("ctrl_bench", "ctrl_reset", "ctrl_flow")),
           ("Configuration register", ("pixcfg_chain", "pixcfg_one", "pixcfg_pair", "pixcfg_standby")),
           ("Area", ("fb_array",))]
+# what a group's rows leave out, printed under its table
+NOTES = {"Supply current": "The standby figure is measured with CLK stopped low, and with CLK stopped high after a "
+                           "write. With CLK stopped high after a read, the sense amplifiers stay enabled and the "
+                           "macro draws more. That state is not in this figure."}
 
 
 class TableError(Exception):
@@ -124,6 +128,8 @@ def tables(values_csv, table_md, configs=CONFIGS):
             lines.append(f"| {text} | {limit} | {unit} | " + " | ".join(cells) + f" | {SOURCES[bench]} |")
         if len(lines) > 4:
             out += lines + [""]
+            if title in NOTES:
+                out += [NOTES[title], ""]
     return "\n".join(out)
 
 

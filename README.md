@@ -65,7 +65,7 @@ see; the error budget counts it (Wordline lag, below).
 | write margin at 1.08 V, sigma of 50 mismatch samples | at most 232 | 17.342 | mV | ss_1v08_m40C vdd=1.08, sigma of 50 samples | met | schematic |
 | replica-timed bitline split at sense enable, smallest over cell, replica and sense-amplifier mismatch | at least 0 | 869.82 | mV | sf_1v08_m40C sample 8 | met | extracted core, schematic timing core |
 | sense-amplifier input offset, sigma of 30 mismatch samples | at most 216 | 5.5357 | mV | ff_1v32_105C, sigma of 30 samples | met | extracted sense amplifier |
-| standby current, clock stopped, fast corner, 1.32 V, 105 C | at most 30 | 3.0642 | uA | ff_1v32_105C | met | extracted core, schematic control |
+| standby current, clock stopped, fast corner, 1.32 V, 105 C | at most 30 | 3.0642 | uA | ff_1v32_105C | met | extracted core, schematic control; CLK stopped low, and stopped high after a write |
 | active current at 50 MHz, alternating read and write, typical corner, 1.2 V, 27 C | at most 100 | 91.671 | uA | tt_1v20_27C | met | extracted core, schematic control |
 | model against transistors: bitline split at sense enable, absolute error | at most 10 | 1.6606 | % | ff_1v32_105C | met | model, from block runs on the extracted leaves and schematic cells |
 | model-predicted macro yield, slow corner, 1.08 V, 105 C | at least 99.9 | 100 | % | ss_1v08_m40C temp=105 | met (stretch) | model, from block runs on the extracted leaves and schematic cells |
@@ -311,7 +311,7 @@ supply source, so the current figures exclude the bench cells.
 | inverse | whole macro, driven at the pins: cells preset to the checkerboard, 16 writes of its inverse, 16 reads (`make inverse`, not in CI) | bits_correct, preset_held, rbl_drop_at_wlen_mv |
 | energy | the active bench's cycles with the array and its column periphery, the row decoder, the control and the pin receivers each on its own supply source (`make energy`, not in CI) | i_vdda_ua, i_vddr_ua, i_vddc_ua, i_vddi_ua, i_total_ua, energy_cycle_pj |
 | access | whole macro: word 15 and word 0 of opposite data, read 0, then 15, then 0 | t_access_ns (slowest Q bit, both edges), sae_q_margin_ns |
-| standby | whole macro: writes and a read, then CLK held high for 10 us after a write, low for 60 ns, and a read whose every bit differs from Q | i_standby_ua (the worse of CLK high and low), idle_read_bits |
+| standby | whole macro: writes and a read, then CLK held high for 10 us after a write, low for 60 ns, and a read whose every bit differs from Q | i_standby_ua (the worse of CLK high after a write and CLK low), idle_read_bits |
 | core_standby | the flat extraction of the core alone, inputs idle, a checkerboard preset (signoff/flare_bank_core.toml) | i_standby_ua |
 | active | whole macro, alternating writes and reads, two idle cycles | i_active_ua, wordline pulses a cycle, Q hold, sa_write_max_mv and sa_write_max_pct (largest SA output in writes) |
 | split | the extracted core (array with the replica column, decoder, every column slice and the replica slice) with the real timing core; reads columns 15 and 14 against 15 cells of the opposite data | bl_split_mv, sa_resolved, V_det, t_drv, droop_at_sae_mv, iso_margin_mv, latch_split_mv |

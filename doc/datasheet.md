@@ -224,6 +224,8 @@ The tables are written by tools/datasheet_tables.py from `spec/values.csv` of th
 | active bench: storage nodes at their preset level just before the first access | at least 512 | nodes | 512 | 512 | 512 | 512 | 512 | extracted core |
 | standby bench: Q bits right in the read after a write and 10 us with CLK stopped high, then 60 ns low | at least 16 | bits |  |  | 16 |  |  | extracted core |
 
+The standby figure is measured with CLK stopped low, and with CLK stopped high after a write. With CLK stopped high after a read, the sense amplifiers stay enabled and the macro draws more. That state is not in this figure.
+
 ### Model
 
 | Row | Limit | Unit | tt | ss | ff | sf | fs | From |
