@@ -345,3 +345,10 @@ The planted fault narrowed the devices of spice/fb_wdrv.spice, but the benches n
 the extracted fb_column, so the fault changed nothing and was not caught (CI run of 4bd7df5).
 The patch now draws the slice's driver diffusion at 0.15 um; write slack at sf nominal is then
 -2446 ps.
+
+## The chain bench timed out on a slower host
+In the clean-clone CI run of commit ec354ad the benches took 1.6 to 2 times as long as in that of
+c1517a3 (532 against 285 CPU-minutes of user time, 8 cores, no circuit or deck changed), and the
+five pixcfg_chain runs passed their 15-minute time-out, so their five rows gave no value. Alone
+on the idle host, `signoff sim` of the chain at tt took 861 s and met all five rows. The chain's
+time-out is now 30 minutes, as the pattern bench's; no deck or limit changed.
