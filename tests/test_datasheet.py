@@ -45,10 +45,11 @@ def test_tables_put_a_value_without_corner_in_the_first_column():
 
 def test_tables_print_a_group_note_under_its_table(monkeypatch):
     monkeypatch.setitem(datasheet_tables.NOTES, "Area", "What the area row leaves out.")
-    lines = table_text().splitlines()
+    text = table_text()
+    lines = text.splitlines()
     last = max(i for i, line in enumerate(lines) if line.startswith("| array area"))
     assert lines[last + 1:last + 3] == ["", "What the area row leaves out."]
-    assert "Supply current" not in table_text()  # a group without rows prints neither table nor note
+    assert "Supply current" not in text  # a group without rows prints neither table nor note
 
 
 def test_tables_fail_on_a_garbled_table_or_missing_values(tmp_path):
